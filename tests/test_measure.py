@@ -1,0 +1,189 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  -  known-answer tests of the bench measurements
+# ------------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+
+def write_wrdata(path, x, *vectors):
+    with open(path, "w") as handle:
+        for i in range(len(x)):
+            handle.write(" ".join(f"{x[i]:.15e} {v[i]:.15e}" for v in vectors) + "\n")
+
+
+def uneven_time(stop, steps):
+    rng = np.random.default_rng(7)
+    dt = rng.uniform(0.5, 1.5, steps)
+    t = np.concatenate([[0.0], np.cumsum(dt)])
+    return t / t[-1] * stop
+
+
+# ------------------------------------------------------------------------------
+# tones and conversion gain
+# ------------------------------------------------------------------------------
+def test_tone_amplitude_and_phase():
+    t = uneven_time(30e-9, 20000)
+    v = 0.3 * np.cos(2 * np.pi * 500e6 * t + 0.4) + 0.1 * np.sin(2 * np.pi * 4e9 * t) + 0.7
+    a = measure.tone(t, v, 500e6, 20e-9, 30e-9)
+    assert abs(a) == pytest.approx(0.3, rel=1e-3)
+    assert abs(measure.tone(t, v, 4e9, 20e-9, 30e-9)) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_conversion_gain_sign_and_factor_two(tmp_path):
+    t = uneven_time(20e-9, 20000)
+    v_rf = 2e-3 * np.sin(2 * np.pi * 4e9 * t)
+    v_if = 8e-3 * np.sin(2 * np.pi * 500e6 * t)
+    cg = measure.conversion_gain_db(t, v_if, v_rf, 500e6, 4e9, 10e-9, 20e-9)
+    assert cg == pytest.approx(20 * math.log10(4), abs=0.01)
+    swapped = measure.conversion_gain_db(t, v_rf, v_if, 4e9, 500e6, 10e-9, 20e-9)
+    assert swapped == pytest.approx(-cg, abs=0.01)
+
+
+def test_cg_command_reads_a_file(tmp_path, capsys, monkeypatch):
+    t = uneven_time(20e-9, 8000)
+    write_wrdata(tmp_path / "if.dat", t, 1e-2 * np.sin(2 * np.pi * 500e6 * t), 5e-3 * np.sin(2 * np.pi * 4e9 * t))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["cg", "if.dat", "--start", "10e-9", "--stop", "20e-9"]) == 0
+    name, value = capsys.readouterr().out.split("=")
+    assert name.strip() == "cg_db"
+    assert float(value) == pytest.approx(6.021, abs=0.01)
+
+
+def test_window_must_hold_whole_periods():
+    t = uneven_time(20e-9, 4000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(t, np.sin(2 * np.pi * 500e6 * t), 500e6, 10e-9, 19e-9)
+
+
+def test_window_outside_data():
+    t = uneven_time(15e-9, 4000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(t, np.sin(2 * np.pi * 500e6 * t), 500e6, 10e-9, 20e-9)
+
+
+# ------------------------------------------------------------------------------
+# files
+# ------------------------------------------------------------------------------
+def test_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.dat", 1)
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("0 1\n1 2\n2 x\n3 4\n4 5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 1)
+
+
+def test_wrong_column_count(tmp_path):
+    path = tmp_path / "bad.dat"
+    write_wrdata(path, np.arange(10.0), np.arange(10.0))
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 2)
+
+
+def test_cg_command_fails_on_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["cg", "none.dat", "--start", "0", "--stop", "10e-9"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# noise figure
+# ------------------------------------------------------------------------------
+def test_noise_figure_of_equal_noise_is_3db():
+    source = math.sqrt(4 * measure.BOLTZMANN * 290 * 50)
+    assert measure.noise_figure_db([source])[0] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert measure.noise_figure_db([0.0])[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_noise_band_worst_in_both_orders():
+    freq = np.array([3.0e9, 3.1e9, 4.0e9, 4.8e9, 5.0e9])
+    for nf in ([9.0, 2.0, 3.0, 4.0, 9.0], [9.0, 4.0, 3.0, 2.0, 9.0]):
+        assert measure.band_max(freq, nf, 3.1e9, 4.8e9) == 4.0
+
+
+def test_noise_rejects_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db([float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db([])
+
+
+# ------------------------------------------------------------------------------
+# compression
+# ------------------------------------------------------------------------------
+def test_p1db_interpolates():
+    pin = [-40, -35, -30, -25, -20, -15]
+    deficit = [0, 0, 0, 0.2, 0.6, 1.4]
+    pout = [p + 10 - d for p, d in zip(pin, deficit)]
+    assert measure.input_p1db(pin, pout) == pytest.approx(-17.5)
+    assert measure.input_p1db(pin[::-1], pout[::-1]) == pytest.approx(-17.5)
+
+
+def test_p1db_needs_six_powers_and_compression():
+    with pytest.raises(measure.MeasureError):
+        measure.input_p1db([-40, -30, -20, -10, 0], [0, 10, 20, 29, 38])
+    with pytest.raises(measure.MeasureError):
+        measure.input_p1db([-40, -35, -30, -25, -20, -15], [-30, -25, -20, -15, -10, -5])
+
+
+def test_available_power():
+    assert measure.available_dbm(math.sqrt(8 * 50 * 1e-7)) == pytest.approx(-40.0)
+
+
+# ------------------------------------------------------------------------------
+# two-ports
+# ------------------------------------------------------------------------------
+def attenuator(points=5):
+    s = np.zeros((points, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.1
+    s[:, 1, 1] = 0.1
+    s[:, 0, 1] = 0.5
+    s[:, 1, 0] = 0.5
+    return s
+
+
+def test_two_port_known_answer():
+    freq = np.linspace(0.1e9, 20e9, 5)
+    figures = measure.two_port_figures(freq, attenuator(), (0.1e9, 20e9), (0.1e9, 20e9))
+    delta = abs(0.01 - 0.25)
+    assert figures["s11_max_db"] == pytest.approx(-20.0)
+    assert figures["delta_max"] == pytest.approx(delta)
+    assert figures["k_min"] == pytest.approx((1 - 0.01 - 0.01 + delta ** 2) / 0.5)
+
+
+def test_two_port_worst_in_both_orders():
+    freq = np.linspace(0.1e9, 20e9, 5)
+    s = attenuator()
+    s[1, 0, 0] = 0.5
+    low = measure.two_port_figures(freq, s, (0.1e9, 20e9), (0.1e9, 20e9))
+    s = attenuator()
+    s[3, 0, 0] = 0.5
+    high = measure.two_port_figures(freq, s, (0.1e9, 20e9), (0.1e9, 20e9))
+    assert low["s11_max_db"] == high["s11_max_db"] == pytest.approx(20 * math.log10(0.5))
+    assert low["k_min"] == pytest.approx(high["k_min"])
+
+
+def test_touchstone_through_scikit_rf(tmp_path, capsys, monkeypatch):
+    skrf = pytest.importorskip("skrf")
+    freq = skrf.Frequency.from_f(np.linspace(0.1e9, 20e9, 200), unit="Hz")
+    skrf.Network(frequency=freq, s=np.repeat(attenuator(1), 200, axis=0), z0=50).write_touchstone(
+        str(tmp_path / "lna"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sparams", "lna.s2p"]) == 0
+    out = capsys.readouterr().out
+    assert "skrf_s11_max_db = -20.0000" in out
+    assert "skrf_k_min = " in out
+
+
+def test_touchstone_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sparams", "none.s2p"]) == 1
