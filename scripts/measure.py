@@ -199,29 +199,46 @@ def command_nf(args):
 
 
 def command_p1db(args):
+    import glob
+
+    names = sorted(glob.glob(os.path.join(run_dir(), args.pattern)))
     pin, pout = [], []
-    for name in args.files:
-        t, v_if = read_wrdata(os.path.join(run_dir(), name), 1)
-        amplitude = float(name.rsplit("_", 1)[-1].rsplit(".", 1)[0]) * 1e-3
+    for name in names:
+        t, v_if = read_wrdata(name, 1)
+        try:
+            amplitude = float(os.path.basename(name)[len(args.pattern.split("*")[0]):].rsplit(".", 1)[0]) * 1e-3
+        except ValueError:
+            raise MeasureError(f"{name}: no amplitude in the name")
         pin.append(available_dbm(amplitude))
         a_if = abs(tone(t, v_if, args.f_if, args.start, args.stop))
         pout.append(10 * math.log10(a_if ** 2 / 2 / 1e3 / 1e-3))
     print(f"ip1db_dbm = {input_p1db(pin, pout):.3f}")
 
 
-def command_sparams(args):
+def read_touchstone(name):
     import skrf
 
-    path = os.path.join(run_dir(), args.file)
+    path = os.path.join(run_dir(), name)
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    network = skrf.Network(path)
-    figures = two_port_figures(network.f, network.s, (3.1e9, 4.8e9), (0.1e9, 20e9))
-    k_skrf = band_min(network.f, network.stability, 0.1e9, 20e9)
-    if abs(k_skrf - figures["k_min"]) > 1e-3 * max(1.0, abs(k_skrf)):
-        raise MeasureError(f"K from scikit-rf {k_skrf:g} differs from the formula {figures['k_min']:g}")
-    for name, value in figures.items():
-        print(f"skrf_{name} = {value:.4f}")
+    try:
+        return skrf.Network(path)
+    except Exception as error:
+        raise MeasureError(f"{path}: {error}")
+
+
+def command_sparams(args):
+    """S11 from the one-port file, K and delta from the two-port file."""
+    one_port = read_touchstone(args.one_port)
+    two_port = read_touchstone(args.two_port)
+    match = two_port_figures(one_port.f, one_port.s, (3.1e9, 4.8e9), (one_port.f[0], one_port.f[-1]))
+    stability = two_port_figures(two_port.f, two_port.s, (two_port.f[0], two_port.f[-1]), (0.1e9, 20e9))
+    k_skrf = band_min(two_port.f, two_port.stability, 0.1e9, 20e9)
+    if abs(k_skrf - stability["k_min"]) > 1e-3 * max(1.0, abs(k_skrf)):
+        raise MeasureError(f"K from scikit-rf {k_skrf:g} differs from the formula {stability['k_min']:g}")
+    print(f"skrf_s11_max_db = {match['s11_max_db']:.4f}")
+    print(f"skrf_k_min = {k_skrf:.4f}")
+    print(f"skrf_delta_max = {stability['delta_max']:.4f}")
 
 
 def main(argv=None):
@@ -242,15 +259,16 @@ def main(argv=None):
     nf.add_argument("--high", type=float, default=4.8e9)
     nf.set_defaults(run=command_nf)
 
-    p1db = sub.add_parser("p1db", help="input 1 dB compression from files named NAME_<mV peak>.dat")
-    p1db.add_argument("files", nargs="+")
+    p1db = sub.add_parser("p1db", help="input 1 dB compression from files named PREFIX<mV peak>.dat")
+    p1db.add_argument("pattern", help="such as compression_*.dat")
     p1db.add_argument("--f-if", type=float, default=500e6)
     p1db.add_argument("--start", type=float, required=True)
     p1db.add_argument("--stop", type=float, required=True)
     p1db.set_defaults(run=command_p1db)
 
-    sp = sub.add_parser("sparams", help="S11, K and delta from a Touchstone file by scikit-rf")
-    sp.add_argument("file")
+    sp = sub.add_parser("sparams", help="S11, K and delta from Touchstone files by scikit-rf")
+    sp.add_argument("--one-port", required=True)
+    sp.add_argument("--two-port", required=True)
     sp.set_defaults(run=command_sparams)
 
     args = parser.parse_args(argv)

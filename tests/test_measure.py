@@ -178,7 +178,7 @@ def test_touchstone_through_scikit_rf(tmp_path, capsys, monkeypatch):
     skrf.Network(frequency=freq, s=np.repeat(attenuator(1), 200, axis=0), z0=50).write_touchstone(
         str(tmp_path / "lna"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["sparams", "lna.s2p"]) == 0
+    assert measure.main(["sparams", "--one-port", "lna.s2p", "--two-port", "lna.s2p"]) == 0
     out = capsys.readouterr().out
     assert "skrf_s11_max_db = -20.0000" in out
     assert "skrf_k_min = " in out
@@ -186,4 +186,23 @@ def test_touchstone_through_scikit_rf(tmp_path, capsys, monkeypatch):
 
 def test_touchstone_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["sparams", "none.s2p"]) == 1
+    assert measure.main(["sparams", "--one-port", "none.s2p", "--two-port", "none.s2p"]) == 1
+
+
+def test_p1db_command_from_files(tmp_path, capsys, monkeypatch):
+    t = uneven_time(20e-9, 6000)
+    for power in (-40, -34, -28, -24, -20, -16, -13, -10):
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+        gain = 10.0 / (1 + (emf / 0.1) ** 2)
+        write_wrdata(tmp_path / f"compression_{emf * 1e3:g}.dat", t, gain * emf * np.sin(2 * np.pi * 500e6 * t))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["p1db", "compression_*.dat", "--start", "10e-9", "--stop", "20e-9"]) == 0
+    name, value = capsys.readouterr().out.split("=")
+    # the gain falls 1 dB where 1 + (emf / 0.1)^2 = 10^(1/20)
+    emf_1db = 0.1 * math.sqrt(10 ** (1 / 20) - 1)
+    assert float(value) == pytest.approx(measure.available_dbm(emf_1db), abs=0.3)
+
+
+def test_p1db_command_needs_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["p1db", "compression_*.dat", "--start", "10e-9", "--stop", "20e-9"]) == 1

@@ -1,0 +1,48 @@
+* TOLUMA input 1 dB compression at 4.0 GHz, whole circuit after calibration
+* ------------------------------------------------------------------------------
+* compression.sp  -  IF tone against available input power
+* ------------------------------------------------------------------------------
+.include $ROOT/spice/toluma.spice
+.include $ROOT/benches/control_lines.inc
+
+.param f_rf      = 4e9
+.param f_lo      = 3.5e9
+.param t_edge_lo = 40p
+
+xdut rf_in lo_in_p lo_in_n if_p if_n code0 code1 code2 code3 half rep_en swap
++    cmp_clk dec vdd 0 toluma
+
+vdd      vdd      0        {vdd}
+
+* RF source from 50 ohm, amplitude set for each power below
+vrf      rf_src   0        sin(0 1m {f_rf})
+rrf      rf_src   rf_in    50
+
+* LO, 600 mV peak-to-peak differential
+vlop     lo_src_p 0        pulse(0 0.3 0 {t_edge_lo} {t_edge_lo} {0.5 / f_lo - t_edge_lo} {1 / f_lo})
+vlon     lo_src_n 0        pulse(0 0.3 {0.5 / f_lo} {t_edge_lo} {t_edge_lo} {0.5 / f_lo - t_edge_lo} {1 / f_lo})
+rlop     lo_src_p lo_in_p  50
+rlon     lo_src_n lo_in_n  50
+
+* IF load
+rif      if_p     if_n     1k
+cif      if_p     if_n     0.5p
+
+.include $ROOT/benches/gm_search.inc
+
+.control
+set num_threads=1
+
+* available power -40 to -10 dBm; the file name carries the EMF peak in mV
+foreach power -40 -34 -28 -24 -20 -16 -13 -10
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10^($power / 10))
+  let amplitude_mv = amplitude * 1e3
+  alter @vrf[sin] = [ 0 $&amplitude 4e9 0 ]
+  tran 2p 20n 0 5p
+  let if_diff = v(if_p) - v(if_n)
+  set name = "compression_$&amplitude_mv.dat"
+  wrdata $name if_diff
+  destroy all
+end
+.endc
+.end

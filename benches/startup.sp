@@ -1,0 +1,73 @@
+* TOLUMA bias_gen start-up from a supply ramp
+* ------------------------------------------------------------------------------
+* startup.sp  -  bias_gen reference current after supply ramps
+* ------------------------------------------------------------------------------
+
+xbias i_trim i_string i_mix i_if i_lo vdd 0 bias_gen
+
+* ---------------------------------------------------------------- supply
+* The ramp shape is altered between runs, so the supply is vdd times a unit source.
+vramp ramp 0 pwl(0 0 1u 1)
+esupply vdd 0 ramp 0 {vdd}
+
+* ---------------------------------------------------------------- receiver diodes
+vtrim i_trim trim_load 0
+xdtrim   trim_load trim_load 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+vlo i_lo lo_load 0
+xdlo     lo_load lo_load 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xdstring i_string i_string 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xdmix    i_mix i_mix 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xdif     i_if i_if 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
+.control
+set num_threads=1
+save i(vtrim) i(vlo)
+
+* ---------------------------------------------------------------- on-state
+* Operating point at full supply, then a short transient
+alter @vramp[pwl] = [ 0 1 20u 1 ]
+tran 20n 10u
+meas tran iref_on_a find i(vtrim) at=10u
+meas tran ilo_on_a  find i(vlo)   at=10u
+set iref_on = "$&iref_on_a"
+
+* ---------------------------------------------------------------- 1 us ramp
+alter @vramp[pwl] = [ 0 0 1u 1 20u 1 ]
+tran 10n 11u
+meas tran iref_fast_a find i(vtrim) at=11u
+meas tran ilo_fast_a  find i(vlo)   at=11u
+let iref_ratio = iref_fast_a / $iref_on
+print iref_ratio
+let iref_fast_ua = 1e6 * iref_fast_a
+let ilo_fast_ua = 1e6 * ilo_fast_a
+print iref_fast_ua ilo_fast_ua
+
+* ---------------------------------------------------------------- 100 us ramp
+alter @vramp[pwl] = [ 0 0 100u 1 200u 1 ]
+tran 100n 110u
+meas tran iref_slow_a find i(vtrim) at=110u
+meas tran ilo_slow_a  find i(vlo)   at=110u
+let iref_ratio = iref_slow_a / $iref_on
+print iref_ratio
+let iref_slow_ua = 1e6 * iref_slow_a
+let ilo_slow_ua = 1e6 * ilo_slow_a
+let iref_on_ua = 1e6 * $iref_on
+print iref_slow_ua ilo_slow_ua iref_on_ua
+.endc
+
+.end

@@ -1,0 +1,173 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+bias_gen.sch  -  constant-gm beta-multiplier bias with start-up
+------------------------------------------------------------} -400 -520 0 0 0.3 0.3 {}
+T {Core} 0 -470 0 0 0.3 0.3 {}
+T {long mirror at 0.8 uA/um, low Vsg at ss_cold} 40 -340 0 0 0.2 0.2 {}
+T {matches M3} 340 -340 0 0 0.2 0.2 {}
+T {transconductor, 31 uA/um like LNA M1} 40 -140 0 0 0.2 0.2 {}
+T {K = 4 units of M1} 340 -140 0 0 0.2 0.2 {}
+T {R_B = 3.0 kohm, gm(M1) x R_B = 0.8 at 31 uA} 350 10 0 0 0.2 0.2 {}
+T {Start-up} 600 -470 0 0 0.3 0.3 {}
+T {weak pull-up, under 1 uA} 640 -340 0 0 0.2 0.2 {}
+T {holds st low once nb is up} 640 -140 0 0 0.2 0.2 {}
+T {kick from pb into nb, off when running} 940 -140 0 0 0.2 0.2 {}
+T {Outputs} 0 130 0 0 0.3 0.3 {}
+T {8/5 of M4, 50 uA} 40 260 0 0 0.2 0.2 {}
+T {8/5 of M4, 50 uA} 340 260 0 0 0.2 0.2 {}
+T {8/5 of M4, 50 uA} 640 260 0 0 0.2 0.2 {}
+T {8/5 of M4, 50 uA} 940 260 0 0 0.2 0.2 {}
+T {8/5 of M4, 50 uA} 1240 260 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 400 0 0 0.3 0.3 {}
+T {estimated wire load} 20 540 0 0 0.15 0.15 {}
+T {estimated wire load} 170 540 0 0 0.15 0.15 {}
+T {estimated wire load} 320 540 0 0 0.15 0.15 {}
+T {estimated wire load} 470 540 0 0 0.15 0.15 {}
+T {estimated wire load} 620 540 0 0 0.15 0.15 {}
+T {estimated wire load} 770 540 0 0 0.15 0.15 {}
+T {estimated wire load} 920 540 0 0 0.15 0.15 {}
+C {devices/opin.sym} -300 -400 0 0 {name=p1 lab=i_trim}
+C {devices/opin.sym} -300 -360 0 0 {name=p2 lab=i_string}
+C {devices/opin.sym} -300 -320 0 0 {name=p3 lab=i_mix}
+C {devices/opin.sym} -300 -280 0 0 {name=p4 lab=i_if}
+C {devices/opin.sym} -300 -240 0 0 {name=p5 lab=i_lo}
+C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -300 -160 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=M3 L=1 W=40 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -380 3 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -350 0 0 {name=l2 lab=pb}
+C {devices/lab_pin.sym} 20 -320 1 0 {name=l3 lab=nb}
+C {devices/lab_pin.sym} 20 -350 2 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=M4 L=1 W=40 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -380 3 0 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 280 -350 0 0 {name=l6 lab=pb}
+C {devices/lab_pin.sym} 320 -320 1 0 {name=l7 lab=pb}
+C {devices/lab_pin.sym} 320 -350 2 0 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -180 3 0 {name=l9 lab=nb}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l10 lab=nb}
+C {devices/lab_pin.sym} 20 -120 1 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 20 -150 2 0 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M2 L=0.15 W=4 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -180 3 0 {name=l13 lab=pb}
+C {devices/lab_pin.sym} 280 -150 0 0 {name=l14 lab=nb}
+C {devices/lab_pin.sym} 320 -120 1 0 {name=l15 lab=ns}
+C {devices/lab_pin.sym} 320 -150 2 0 {name=l16 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RB W=1 L=8.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 -30 3 0 {name=l17 lab=ns}
+C {devices/lab_pin.sym} 320 30 1 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l19 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=MS1 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -380 3 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 580 -350 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 620 -320 1 0 {name=l22 lab=st}
+C {devices/lab_pin.sym} 620 -350 2 0 {name=l23 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -180 3 0 {name=l24 lab=st}
+C {devices/lab_pin.sym} 580 -150 0 0 {name=l25 lab=nb}
+C {devices/lab_pin.sym} 620 -120 1 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 620 -150 2 0 {name=l27 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -150 0 0 {name=MS3 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -180 3 0 {name=l28 lab=pb}
+C {devices/lab_pin.sym} 880 -150 0 0 {name=l29 lab=st}
+C {devices/lab_pin.sym} 920 -120 1 0 {name=l30 lab=nb}
+C {devices/lab_pin.sym} 920 -150 2 0 {name=l31 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MO1 L=1 W=64 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 3 0 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l33 lab=pb}
+C {devices/lab_pin.sym} 20 280 1 0 {name=l34 lab=i_trim}
+C {devices/lab_pin.sym} 20 250 2 0 {name=l35 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MO2 L=1 W=64 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 220 3 0 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l37 lab=pb}
+C {devices/lab_pin.sym} 320 280 1 0 {name=l38 lab=i_string}
+C {devices/lab_pin.sym} 320 250 2 0 {name=l39 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MO3 L=1 W=64 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 220 3 0 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l41 lab=pb}
+C {devices/lab_pin.sym} 620 280 1 0 {name=l42 lab=i_mix}
+C {devices/lab_pin.sym} 620 250 2 0 {name=l43 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MO4 L=1 W=64 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 220 3 0 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l45 lab=pb}
+C {devices/lab_pin.sym} 920 280 1 0 {name=l46 lab=i_if}
+C {devices/lab_pin.sym} 920 250 2 0 {name=l47 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MO5 L=1 W=64 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 220 3 0 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l49 lab=pb}
+C {devices/lab_pin.sym} 1220 280 1 0 {name=l50 lab=i_lo}
+C {devices/lab_pin.sym} 1220 250 2 0 {name=l51 lab=vdd}
+C {devices/capa.sym} 0 500 0 0 {name=Cw_pb m=1 value=20f}
+C {devices/lab_pin.sym} 0 470 3 0 {name=l52 lab=pb}
+C {devices/lab_pin.sym} 0 530 1 0 {name=l53 lab=vss}
+C {devices/capa.sym} 150 500 0 0 {name=Cw_nb m=1 value=5f}
+C {devices/lab_pin.sym} 150 470 3 0 {name=l54 lab=nb}
+C {devices/lab_pin.sym} 150 530 1 0 {name=l55 lab=vss}
+C {devices/capa.sym} 300 500 0 0 {name=Cw_i_trim m=1 value=20f}
+C {devices/lab_pin.sym} 300 470 3 0 {name=l56 lab=i_trim}
+C {devices/lab_pin.sym} 300 530 1 0 {name=l57 lab=vss}
+C {devices/capa.sym} 450 500 0 0 {name=Cw_i_string m=1 value=20f}
+C {devices/lab_pin.sym} 450 470 3 0 {name=l58 lab=i_string}
+C {devices/lab_pin.sym} 450 530 1 0 {name=l59 lab=vss}
+C {devices/capa.sym} 600 500 0 0 {name=Cw_i_mix m=1 value=20f}
+C {devices/lab_pin.sym} 600 470 3 0 {name=l60 lab=i_mix}
+C {devices/lab_pin.sym} 600 530 1 0 {name=l61 lab=vss}
+C {devices/capa.sym} 750 500 0 0 {name=Cw_i_if m=1 value=20f}
+C {devices/lab_pin.sym} 750 470 3 0 {name=l62 lab=i_if}
+C {devices/lab_pin.sym} 750 530 1 0 {name=l63 lab=vss}
+C {devices/capa.sym} 900 500 0 0 {name=Cw_i_lo m=1 value=20f}
+C {devices/lab_pin.sym} 900 470 3 0 {name=l64 lab=i_lo}
+C {devices/lab_pin.sym} 900 530 1 0 {name=l65 lab=vss}

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -10 100 -10 100 100 -100 100 -100 -10 {}
+T {@symname} -40 105 0 0 0.3 0.3 {}
+T {@name} -100 -30 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=in_p dir=in}
+L 7 -120 0 -100 0 {}
+T {in_p} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=in_n dir=in}
+L 7 -120 20 -100 20 {}
+T {in_n} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ref_p dir=in}
+L 7 -120 40 -100 40 {}
+T {ref_p} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=ref_n dir=in}
+L 7 -120 60 -100 60 {}
+T {ref_n} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=clk dir=in}
+L 7 -120 80 -100 80 {}
+T {clk} -95 74 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=dec dir=out}
+L 7 120 0 100 0 {}
+T {dec} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=vdd dir=inout}
+L 7 120 20 100 20 {}
+T {vdd} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=vss dir=inout}
+L 7 120 40 100 40 {}
+T {vss} 95 34 0 1 0.2 0.2 {}
