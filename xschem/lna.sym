@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -70 {}
+T {@symname} -60 -95 0 0 0.3 0.3 {}
+T {@name} -60 65 0 0 0.2 0.2 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=rf_g dir=in}
+L 4 -100 -50 -80 -50 {}
+T {rf_g} -75 -56 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=ld dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {ld} -75 -36 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=out dir=out}
+L 4 -100 -10 -80 -10 {}
+T {out} -75 -16 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=ibias dir=in}
+L 4 -100 10 -80 10 {}
+T {ibias} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vdd dir=inout}
+L 4 -100 30 -80 30 {}
+T {vdd} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=vss dir=inout}
+L 4 -100 50 -80 50 {}
+T {vss} -75 44 0 0 0.15 0.15 {}

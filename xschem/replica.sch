@@ -1,0 +1,478 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {replica.sch  replica pair, gate level and strings} 40 -120 0 0 0.5 0.5 {}
+C {devices/ipin.sym} 40 0 0 0 {name=p1 lab=rep_en}
+C {devices/ipin.sym} 40 30 0 0 {name=p2 lab=swap}
+C {devices/ipin.sym} 40 60 0 0 {name=p3 lab=istring}
+C {devices/ipin.sym} 40 90 0 0 {name=p4 lab=i_tail}
+C {devices/ipin.sym} 40 120 0 0 {name=p5 lab=i_gate}
+C {devices/opin.sym} 40 150 0 0 {name=p6 lab=rep_p}
+C {devices/opin.sym} 40 180 0 0 {name=p7 lab=rep_n}
+C {devices/opin.sym} 40 210 0 0 {name=p8 lab=ref_p}
+C {devices/opin.sym} 40 240 0 0 {name=p9 lab=ref_n}
+C {devices/iopin.sym} 40 270 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} 40 300 0 0 {name=p11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MNA_rep_en L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l1 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=rep_en}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=MPA_rep_en L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 70 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 100 0 0 {name=l6 sig_type=std_logic lab=rep_en}
+C {devices/lab_pin.sym} 640 130 0 1 {name=l7 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 640 100 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MNB_rep_en L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 70 0 1 {name=l9 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 920 100 0 0 {name=l10 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 960 130 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 960 100 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 100 0 0 {name=MPB_rep_en L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 70 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1240 100 0 0 {name=l14 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 1280 130 0 1 {name=l15 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1280 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 100 0 0 {name=MNA_swap L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 70 0 1 {name=l17 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 1560 100 0 0 {name=l18 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 1600 130 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MPA_swap L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l22 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l23 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 100 0 0 {name=MNB_swap L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 70 0 1 {name=l25 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 2200 100 0 0 {name=l26 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 2240 130 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2240 100 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 100 0 0 {name=MPB_swap L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 70 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2520 100 0 0 {name=l30 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 2560 130 0 1 {name=l31 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 2560 100 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRP L=0.15 W=40 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l33 sig_type=std_logic lab=rep_p}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l34 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l35 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {M1/8 at M1 density} 240 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MRN L=0.15 W=40 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 370 0 1 {name=l37 sig_type=std_logic lab=rep_n}
+C {devices/lab_pin.sym} 600 400 0 0 {name=l38 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 640 430 0 1 {name=l39 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 640 400 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {M1/8 at M1 density} 560 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 400 0 0 {name=RRP W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 430 0 1 {name=l42 sig_type=std_logic lab=rep_p}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {R_rep, gm*R_rep = k at code 8} 880 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 400 0 0 {name=RRN W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 370 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 430 0 1 {name=l45 sig_type=std_logic lab=rep_n}
+C {devices/lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {R_rep, gm*R_rep = k at code 8} 1200 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=MT L=1 W=850 nf=85 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 370 0 1 {name=l47 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1560 400 0 0 {name=l48 sig_type=std_logic lab=i_tail}
+C {devices/lab_pin.sym} 1600 430 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 400 0 1 {name=l50 sig_type=std_logic lab=vss}
+T {21x tail diode, 2.5 mA, sets M1 density} 1520 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MTD L=1 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 370 0 1 {name=l51 sig_type=std_logic lab=i_tail}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l52 sig_type=std_logic lab=i_tail}
+C {devices/lab_pin.sym} 1920 430 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 400 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {tail diode, 125 uA} 1840 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2220 400 0 0 {name=RG W=1.41 L=10.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2220 370 0 1 {name=l55 sig_type=std_logic lab=i_gate}
+C {devices/lab_pin.sym} 2220 430 0 1 {name=l56 sig_type=std_logic lab=gdiode}
+C {devices/lab_pin.sym} 2200 400 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {fixed drop keeps tail saturated} 2160 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=MG L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 370 0 1 {name=l58 sig_type=std_logic lab=gdiode}
+C {devices/lab_pin.sym} 2520 400 0 0 {name=l59 sig_type=std_logic lab=gdiode}
+C {devices/lab_pin.sym} 2560 430 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2560 400 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {replica density, 125 uA} 2480 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MSI L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 670 0 1 {name=l62 sig_type=std_logic lab=istring}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l63 sig_type=std_logic lab=istring}
+C {devices/lab_pin.sym} 320 730 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l65 sig_type=std_logic lab=vss}
+T {istring termination} 240 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 700 0 0 {name=MSB L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 670 0 1 {name=l66 sig_type=std_logic lab=sg_bot}
+C {devices/lab_pin.sym} 600 700 0 0 {name=l67 sig_type=std_logic lab=istring}
+C {devices/lab_pin.sym} 640 730 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 700 0 1 {name=l69 sig_type=std_logic lab=vss}
+T {1:1 sink, gate string} 560 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 700 0 0 {name=MSBS L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 670 0 1 {name=l70 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 920 700 0 0 {name=l71 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 960 730 0 1 {name=l72 sig_type=std_logic lab=sg_bot}
+C {devices/lab_pin.sym} 960 700 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 700 0 0 {name=MSK L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 670 0 1 {name=l74 sig_type=std_logic lab=sk_bot}
+C {devices/lab_pin.sym} 1240 700 0 0 {name=l75 sig_type=std_logic lab=istring}
+C {devices/lab_pin.sym} 1280 730 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 700 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {1:1 sink, k string} 1200 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 700 0 0 {name=MSKS L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 670 0 1 {name=l78 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 1560 700 0 0 {name=l79 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1600 730 0 1 {name=l80 sig_type=std_logic lab=sk_bot}
+C {devices/lab_pin.sym} 1600 700 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MSF L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 670 0 1 {name=l82 sig_type=std_logic lab=sf}
+C {devices/lab_pin.sym} 1880 700 0 0 {name=l83 sig_type=std_logic lab=istring}
+C {devices/lab_pin.sym} 1920 730 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 700 0 1 {name=l85 sig_type=std_logic lab=vss}
+T {feeds pfet string sources} 1840 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 700 0 0 {name=MSFS L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 670 0 1 {name=l86 sig_type=std_logic lab=pstring}
+C {devices/lab_pin.sym} 2200 700 0 0 {name=l87 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 2240 730 0 1 {name=l88 sig_type=std_logic lab=sf}
+C {devices/lab_pin.sym} 2240 700 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 700 0 0 {name=MPS L=0.5 W=60 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 670 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2520 700 0 0 {name=l91 sig_type=std_logic lab=pstring}
+C {devices/lab_pin.sym} 2560 730 0 1 {name=l92 sig_type=std_logic lab=pstring}
+C {devices/lab_pin.sym} 2560 700 0 1 {name=l93 sig_type=std_logic lab=vdd}
+T {weak inversion, low Vdsat} 2480 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MPSG L=0.5 W=60 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l95 sig_type=std_logic lab=pstring}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l96 sig_type=std_logic lab=gtop}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l97 sig_type=std_logic lab=vdd}
+T {1:1 source, gate string} 240 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1000 0 0 {name=MPSK L=0.5 W=60 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 970 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 1000 0 0 {name=l99 sig_type=std_logic lab=pstring}
+C {devices/lab_pin.sym} 640 1030 0 1 {name=l100 sig_type=std_logic lab=ref_top}
+C {devices/lab_pin.sym} 640 1000 0 1 {name=l101 sig_type=std_logic lab=vdd}
+T {1:1 source, k string} 560 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1000 0 0 {name=MPOFF L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 970 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l103 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 960 1030 0 1 {name=l104 sig_type=std_logic lab=pstring}
+C {devices/lab_pin.sym} 960 1000 0 1 {name=l105 sig_type=std_logic lab=vdd}
+T {holds sources off} 880 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RSG1 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 970 0 1 {name=l106 sig_type=std_logic lab=gtop}
+C {devices/lab_pin.sym} 1260 1030 0 1 {name=l107 sig_type=std_logic lab=i_gate}
+C {devices/lab_pin.sym} 1240 1000 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {dV = 2 halves x 50 uA} 1200 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RSG2 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1580 970 0 1 {name=l109 sig_type=std_logic lab=i_gate}
+C {devices/lab_pin.sym} 1580 1030 0 1 {name=l110 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 1560 1000 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RSK1 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 970 0 1 {name=l112 sig_type=std_logic lab=ref_top}
+C {devices/lab_pin.sym} 1900 1030 0 1 {name=l113 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 1880 1000 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {k string half unit} 1840 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2220 1000 0 0 {name=RSK2 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2220 970 0 1 {name=l115 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 2220 1030 0 1 {name=l116 sig_type=std_logic lab=k2}
+C {devices/lab_pin.sym} 2200 1000 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2540 1000 0 0 {name=RSK3 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2540 970 0 1 {name=l118 sig_type=std_logic lab=k2}
+C {devices/lab_pin.sym} 2540 1030 0 1 {name=l119 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 2520 1000 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=RSK4 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1270 0 1 {name=l121 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 300 1330 0 1 {name=l122 sig_type=std_logic lab=k4}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1300 0 0 {name=RSK5 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 1270 0 1 {name=l124 sig_type=std_logic lab=k4}
+C {devices/lab_pin.sym} 620 1330 0 1 {name=l125 sig_type=std_logic lab=k5}
+C {devices/lab_pin.sym} 600 1300 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 940 1300 0 0 {name=RSK6 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 1270 0 1 {name=l127 sig_type=std_logic lab=k5}
+C {devices/lab_pin.sym} 940 1330 0 1 {name=l128 sig_type=std_logic lab=k6}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=RSK7 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 1270 0 1 {name=l130 sig_type=std_logic lab=k6}
+C {devices/lab_pin.sym} 1260 1330 0 1 {name=l131 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 1240 1300 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1580 1300 0 0 {name=RD1 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1580 1270 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 1330 0 1 {name=l134 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1560 1300 0 0 {name=l135 sig_type=std_logic lab=vss}
+T {10 R_rep units} 1520 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 1300 0 0 {name=RD2 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 1270 0 1 {name=l136 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1900 1330 0 1 {name=l137 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1880 1300 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2220 1300 0 0 {name=RD3 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2220 1270 0 1 {name=l139 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 2220 1330 0 1 {name=l140 sig_type=std_logic lab=d3}
+C {devices/lab_pin.sym} 2200 1300 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2540 1300 0 0 {name=RD4 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2540 1270 0 1 {name=l142 sig_type=std_logic lab=d3}
+C {devices/lab_pin.sym} 2540 1330 0 1 {name=l143 sig_type=std_logic lab=d4}
+C {devices/lab_pin.sym} 2520 1300 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RD5 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1570 0 1 {name=l145 sig_type=std_logic lab=d4}
+C {devices/lab_pin.sym} 300 1630 0 1 {name=l146 sig_type=std_logic lab=d5}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1600 0 0 {name=RD6 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 1570 0 1 {name=l148 sig_type=std_logic lab=d5}
+C {devices/lab_pin.sym} 620 1630 0 1 {name=l149 sig_type=std_logic lab=d6}
+C {devices/lab_pin.sym} 600 1600 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 940 1600 0 0 {name=RD7 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 1570 0 1 {name=l151 sig_type=std_logic lab=d6}
+C {devices/lab_pin.sym} 940 1630 0 1 {name=l152 sig_type=std_logic lab=d7}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1260 1600 0 0 {name=RD8 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 1570 0 1 {name=l154 sig_type=std_logic lab=d7}
+C {devices/lab_pin.sym} 1260 1630 0 1 {name=l155 sig_type=std_logic lab=d8}
+C {devices/lab_pin.sym} 1240 1600 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1580 1600 0 0 {name=RD9 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1580 1570 0 1 {name=l157 sig_type=std_logic lab=d8}
+C {devices/lab_pin.sym} 1580 1630 0 1 {name=l158 sig_type=std_logic lab=d9}
+C {devices/lab_pin.sym} 1560 1600 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1900 1600 0 0 {name=RD10 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 1570 0 1 {name=l160 sig_type=std_logic lab=d9}
+C {devices/lab_pin.sym} 1900 1630 0 1 {name=l161 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 1880 1600 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 1600 0 0 {name=MD L=1 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 1570 0 1 {name=l163 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 2200 1600 0 0 {name=l164 sig_type=std_logic lab=i_tail}
+C {devices/lab_pin.sym} 2240 1630 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2240 1600 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {tail/20, drop tracks R_rep*Itail/2} 2160 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 1600 0 0 {name=MNGT0 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 1570 0 1 {name=l167 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 2520 1600 0 0 {name=l168 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 2560 1630 0 1 {name=l169 sig_type=std_logic lab=gtop}
+C {devices/lab_pin.sym} 2560 1600 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MPGT0 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1870 0 1 {name=l171 sig_type=std_logic lab=gtop}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l172 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l173 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 320 1900 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1900 0 0 {name=MNGB0 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1870 0 1 {name=l175 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 600 1900 0 0 {name=l176 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 640 1930 0 1 {name=l177 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 640 1900 0 1 {name=l178 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1900 0 0 {name=MPGB0 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1870 0 1 {name=l179 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 920 1900 0 0 {name=l180 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 960 1930 0 1 {name=l181 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 960 1900 0 1 {name=l182 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1900 0 0 {name=MNGT1 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1870 0 1 {name=l183 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1240 1900 0 0 {name=l184 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 1280 1930 0 1 {name=l185 sig_type=std_logic lab=gtop}
+C {devices/lab_pin.sym} 1280 1900 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1900 0 0 {name=MPGT1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1870 0 1 {name=l187 sig_type=std_logic lab=gtop}
+C {devices/lab_pin.sym} 1560 1900 0 0 {name=l188 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 1600 1930 0 1 {name=l189 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1600 1900 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1900 0 0 {name=MNGB1 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1870 0 1 {name=l191 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1880 1900 0 0 {name=l192 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 1920 1930 0 1 {name=l193 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 1920 1900 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 1900 0 0 {name=MPGB1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 1870 0 1 {name=l195 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 2200 1900 0 0 {name=l196 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 2240 1930 0 1 {name=l197 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 2240 1900 0 1 {name=l198 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 1900 0 0 {name=MNRT0 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 1870 0 1 {name=l199 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 2520 1900 0 0 {name=l200 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 2560 1930 0 1 {name=l201 sig_type=std_logic lab=ref_top}
+C {devices/lab_pin.sym} 2560 1900 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2200 0 0 {name=MPRT0 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l203 sig_type=std_logic lab=ref_top}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l204 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 320 2230 0 1 {name=l205 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 320 2200 0 1 {name=l206 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2200 0 0 {name=MNRB0 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2170 0 1 {name=l207 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 600 2200 0 0 {name=l208 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 640 2230 0 1 {name=l209 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 640 2200 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2200 0 0 {name=MPRB0 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 2170 0 1 {name=l211 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 920 2200 0 0 {name=l212 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 960 2230 0 1 {name=l213 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 960 2200 0 1 {name=l214 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=MNRT1 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2170 0 1 {name=l215 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 1240 2200 0 0 {name=l216 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 1280 2230 0 1 {name=l217 sig_type=std_logic lab=ref_top}
+C {devices/lab_pin.sym} 1280 2200 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 2200 0 0 {name=MPRT1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2170 0 1 {name=l219 sig_type=std_logic lab=ref_top}
+C {devices/lab_pin.sym} 1560 2200 0 0 {name=l220 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 1600 2230 0 1 {name=l221 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 1600 2200 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2200 0 0 {name=MNRB1 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2170 0 1 {name=l223 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 1880 2200 0 0 {name=l224 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 1920 2230 0 1 {name=l225 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 1920 2200 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 2200 0 0 {name=MPRB1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 2170 0 1 {name=l227 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 2200 2200 0 0 {name=l228 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 2240 2230 0 1 {name=l229 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 2240 2200 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 2540 2200 0 0 {name=Cw_rep_p m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2540 2170 0 1 {name=l231 sig_type=std_logic lab=rep_p}
+C {devices/lab_pin.sym} 2540 2230 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {estimated wire load} 2480 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2500 0 0 {name=Cw_rep_n m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 300 2470 0 1 {name=l233 sig_type=std_logic lab=rep_n}
+C {devices/lab_pin.sym} 300 2530 0 1 {name=l234 sig_type=std_logic lab=vss}
+T {estimated wire load} 240 2545 0 0 0.2 0.2 {}
+C {devices/capa.sym} 620 2500 0 0 {name=Cw_ref_p m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 620 2470 0 1 {name=l235 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 620 2530 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {estimated wire load} 560 2545 0 0 0.2 0.2 {}
+C {devices/capa.sym} 940 2500 0 0 {name=Cw_ref_n m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 940 2470 0 1 {name=l237 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 940 2530 0 1 {name=l238 sig_type=std_logic lab=vss}
+T {estimated wire load} 880 2545 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1260 2500 0 0 {name=Cw_gp m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1260 2470 0 1 {name=l239 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1260 2530 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {estimated wire load} 1200 2545 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1580 2500 0 0 {name=Cw_gn m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1580 2470 0 1 {name=l241 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1580 2530 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {estimated wire load} 1520 2545 0 0 0.2 0.2 {}
