@@ -14,17 +14,17 @@ C {devices/opin.sym} 40 -30 0 0 {name=p4 lab=lo_n}
 C {devices/ipin.sym} 40 0 0 0 {name=p5 lab=ibias}
 C {devices/iopin.sym} 40 30 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 40 60 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rload_p W=5.73 L=5.06 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rload_p W=5.73 L=4.72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l2 lab=lo_p}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l3 lab=vss}
-T {360 ohm, swing I*R at 2.5 mA} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=Rload_n W=5.73 L=5.06 model=res_high_po spiceprefix=X mult=1}
+T {340 ohm, crossing stays near vdd - 0.45 V} 260 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=Rload_n W=5.73 L=4.72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l5 lab=lo_n}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=vss}
-T {360 ohm, swing I*R at 2.5 mA} 560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Mpair_p L=0.15 W=40 nf=8 mult=1
+T {340 ohm, crossing stays near vdd - 0.45 V} 560 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Mpair_p L=0.15 W=100 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 320 220 0 1 {name=l7 lab=lo_n}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l8 lab=gate_p}
 C {devices/lab_pin.sym} 320 280 0 1 {name=l9 lab=common}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l10 lab=vss}
-T {31 uA/um at balance, gm*R near 3.5} 260 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=Mpair_n L=0.15 W=40 nf=8 mult=1
+T {12.5 uA/um at balance, steers with 0.3 V} 260 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=Mpair_n L=0.15 W=100 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -43,8 +43,8 @@ C {devices/lab_pin.sym} 620 220 0 1 {name=l11 lab=lo_p}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l12 lab=gate_n}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l13 lab=common}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l14 lab=vss}
-T {31 uA/um at balance, gm*R near 3.5} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=Mtail L=0.15 W=100 nf=20 mult=1
+T {12.5 uA/um at balance, steers with 0.3 V} 560 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=Mtail L=0.15 W=110 nf=22 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 470 470 0 1 {name=l15 lab=common}
 C {devices/lab_pin.sym} 430 500 0 0 {name=l16 lab=ibias}
 C {devices/lab_pin.sym} 470 530 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 470 500 0 1 {name=l18 lab=vss}
-T {2.5 mA at 25 uA/um, Vdsat near 0.2 V} 410 550 0 0 0.2 0.2 {}
+T {2.5 mA at 23 uA/um, Vdsat near 0.12 V} 410 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 750 0 0 {name=Mdiode L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -64,24 +64,24 @@ C {devices/lab_pin.sym} 430 750 0 0 {name=l20 lab=ibias}
 C {devices/lab_pin.sym} 470 780 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 470 750 0 1 {name=l22 lab=vss}
 T {mirror reference, 25 uA/um} 410 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 150 0 0 {name=Cin_p model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 150 0 0 {name=Cin_p model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 120 0 1 {name=l23 lab=lo_in_p}
 C {devices/lab_pin.sym} 100 180 0 1 {name=l24 lab=gate_p}
-T {0.6 pF, small loss into the pair} 60 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=Cin_n model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {1 pF, small loss into the pair} 60 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=Cin_n model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 370 0 1 {name=l25 lab=lo_in_n}
 C {devices/lab_pin.sym} 100 430 0 1 {name=l26 lab=gate_n}
-T {0.6 pF, small loss into the pair} 60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 150 0 0 {name=Rin_p W=0.35 L=3.06 model=res_high_po spiceprefix=X mult=1}
+T {1 pF, small loss into the pair} 60 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 150 0 0 {name=Rin_p W=1 L=1.91 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 120 0 1 {name=l27 lab=gate_p}
 C {devices/lab_pin.sym} 800 180 0 1 {name=l28 lab=vcm}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l29 lab=vss}
-T {4 kohm, 2.4 ns settling with Cin} 760 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=Rin_n W=0.35 L=3.06 model=res_high_po spiceprefix=X mult=1}
+T {1 kohm, 1.2 ns settling with Cin} 760 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=Rin_n W=1 L=1.91 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l30 lab=gate_n}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l31 lab=vcm}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l32 lab=vss}
-T {4 kohm, 2.4 ns settling with Cin} 760 450 0 0 0.2 0.2 {}
+T {1 kohm, 1.2 ns settling with Cin} 760 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 750 0 0 {name=Mleg L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,12 +121,12 @@ C {devices/lab_pin.sym} 1370 720 0 1 {name=l45 lab=vcm}
 C {devices/lab_pin.sym} 1330 750 0 0 {name=l46 lab=vcm}
 C {devices/lab_pin.sym} 1370 780 0 1 {name=l47 lab=shift}
 C {devices/lab_pin.sym} 1370 750 0 1 {name=l48 lab=vss}
-T {pair density, tracks the pair Vgs} 1310 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1350 950 0 0 {name=Rshift W=0.35 L=5.07 model=res_high_po spiceprefix=X mult=1}
+T {nfet Vgs for the input level} 1310 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1350 950 0 0 {name=Rshift W=0.35 L=7.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1350 920 0 1 {name=l49 lab=shift}
 C {devices/lab_pin.sym} 1350 980 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1330 950 0 0 {name=l51 lab=vss}
-T {6 kohm, tail headroom near 0.3 V} 1310 1000 0 0 0.2 0.2 {}
+T {8 kohm, tail headroom near 0.35 V} 1310 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=Cvcm model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 770 0 1 {name=l52 lab=vcm}
 C {devices/lab_pin.sym} 1600 830 0 1 {name=l53 lab=vss}
