@@ -33,14 +33,13 @@ cif      if_p     if_n     0.5p
 .control
 set num_threads=1
 
-* available power -40 to -10 dBm; the file name carries the EMF peak in mV
+* available power -40 to -10 dBm, named in each file
 foreach power -40 -34 -28 -24 -20 -16 -13 -10
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($power / 10))
-  let amplitude_mv = amplitude * 1e3
   alter @vrf[sin] = [ 0 $&amplitude 4e9 0 ]
   tran 2p 20n 0 5p
   let if_diff = v(if_p) - v(if_n)
-  set name = "compression_$&amplitude_mv.dat"
+  set name = compression_$power
   wrdata $name if_diff
   destroy all
 end

@@ -70,7 +70,7 @@ rswap    swap_o    swap    50
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(rf_in) v(vdd) i(vdd) v(done) v(sat) v(cmp_clk) v(dec)
-+    v(code0) v(code1) v(code2) v(code3) v(half) v(xdut.xchain.lna_out) v(xdut.xchain.lo_p)
++    v(code0) v(code1) v(code2) v(code3) v(half) v(xdut.lna_out) v(xdut.xchain.lo_p)
 +    v(xdut.xchain.xcore.xlna.gate)
 tran 5p 1.58u 0 100p
 
@@ -87,12 +87,12 @@ meas tran trial_a_at find trial_a at = t_a
 meas tran dec_a_at   find decided at = t_af
 meas tran trial_b_at find trial_a at = t_b
 meas tran dec_b_at   find decided at = t_bf
-let code_a = round(trial_a_at) - (dec_a_at > 0.5)
-let code_b = round(trial_b_at) - (dec_b_at < 0.5)
+let code_a = floor(trial_a_at + 0.5) - (dec_a_at gt 0.5)
+let code_b = floor(trial_b_at + 0.5) - (dec_b_at lt 0.5)
 meas tran done_end find v(done) at = 1.57u
 meas tran sat_end  find v(sat)  at = 1.57u
-let done_flag = done_end > vsup / 2
-let sat_flag  = sat_end > vsup / 2
+let done_flag = done_end gt (vsup / 2)
+let sat_flag  = sat_end gt (vsup / 2)
 let settle_ns = (1.56e-6 - t_done) * 1e9
 
 * supply power over both windows
@@ -101,7 +101,7 @@ meas tran p_cal avg p_supply from = 105n to = t_done
 meas tran p_rx  avg p_supply from = 1.57u to = 1.58u
 
 * receive checks
-meas tran lna_drain avg v(xdut.xchain.lna_out) from = 1.57u to = 1.58u
+meas tran lna_drain avg v(xdut.lna_out) from = 1.57u to = 1.58u
 meas tran lo_max max v(xdut.xchain.lo_p) from = 1.57u to = 1.58u
 meas tran lo_min min v(xdut.xchain.lo_p) from = 1.57u to = 1.58u
 meas tran vg_done find v(xdut.xchain.xcore.xlna.gate) at = t_done

@@ -31,6 +31,7 @@ alter cblock = 1e-21
 sp lin 69 3.1e9 4.8e9
 let s11_db = db(S_1_1)
 meas sp s11_max_db max s11_db from = 3.1e9 to = 4.8e9
+let Rbase = 50
 wrs2p sparams_one_port.s2p
 destroy all
 
@@ -42,6 +43,7 @@ let rollett = real((1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S
 let delta_mag = mag(delta)
 meas sp k_min min rollett from = 0.1e9 to = 20e9
 meas sp delta_max max delta_mag from = 0.1e9 to = 20e9
+let Rbase = 50
 wrs2p sparams_two_port.s2p
 .endc
 .end

@@ -199,17 +199,18 @@ def command_nf(args):
 
 
 def command_p1db(args):
+    """Files named PREFIX<available power in dBm>, one transient each."""
     import glob
 
+    prefix = args.pattern.split("*")[0]
     names = sorted(glob.glob(os.path.join(run_dir(), args.pattern)))
     pin, pout = [], []
     for name in names:
         t, v_if = read_wrdata(name, 1)
         try:
-            amplitude = float(os.path.basename(name)[len(args.pattern.split("*")[0]):].rsplit(".", 1)[0]) * 1e-3
+            pin.append(float(os.path.basename(name)[len(prefix):].removesuffix(".dat")))
         except ValueError:
-            raise MeasureError(f"{name}: no amplitude in the name")
-        pin.append(available_dbm(amplitude))
+            raise MeasureError(f"{name}: no input power in the name")
         a_if = abs(tone(t, v_if, args.f_if, args.start, args.stop))
         pout.append(10 * math.log10(a_if ** 2 / 2 / 1e3 / 1e-3))
     print(f"ip1db_dbm = {input_p1db(pin, pout):.3f}")
@@ -259,7 +260,7 @@ def main(argv=None):
     nf.add_argument("--high", type=float, default=4.8e9)
     nf.set_defaults(run=command_nf)
 
-    p1db = sub.add_parser("p1db", help="input 1 dB compression from files named PREFIX<mV peak>.dat")
+    p1db = sub.add_parser("p1db", help="input 1 dB compression from files named PREFIX<dBm>")
     p1db.add_argument("pattern", help="such as compression_*.dat")
     p1db.add_argument("--f-if", type=float, default=500e6)
     p1db.add_argument("--start", type=float, required=True)

@@ -194,9 +194,9 @@ def test_p1db_command_from_files(tmp_path, capsys, monkeypatch):
     for power in (-40, -34, -28, -24, -20, -16, -13, -10):
         emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
         gain = 10.0 / (1 + (emf / 0.1) ** 2)
-        write_wrdata(tmp_path / f"compression_{emf * 1e3:g}.dat", t, gain * emf * np.sin(2 * np.pi * 500e6 * t))
+        write_wrdata(tmp_path / f"compression_{power}", t, gain * emf * np.sin(2 * np.pi * 500e6 * t))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["p1db", "compression_*.dat", "--start", "10e-9", "--stop", "20e-9"]) == 0
+    assert measure.main(["p1db", "compression_*", "--start", "10e-9", "--stop", "20e-9"]) == 0
     name, value = capsys.readouterr().out.split("=")
     # the gain falls 1 dB where 1 + (emf / 0.1)^2 = 10^(1/20)
     emf_1db = 0.1 * math.sqrt(10 ** (1 / 20) - 1)
@@ -205,4 +205,4 @@ def test_p1db_command_from_files(tmp_path, capsys, monkeypatch):
 
 def test_p1db_command_needs_files(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["p1db", "compression_*.dat", "--start", "10e-9", "--stop", "20e-9"]) == 1
+    assert measure.main(["p1db", "compression_*", "--start", "10e-9", "--stop", "20e-9"]) == 1

@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------------------
+* gmr_measure.inc  -  replica gm.R at the held word and at code 8
+* ------------------------------------------------------------------------------
+* gm.R is the slope of the pair's output between +dV and -dV, which the swap
+* gives without moving the common mode. gm_search.inc must run first.
+
+.control
+setplot const
+let gmr_target = 3
+let gmr_word = held
+let gmr_pass = 0
+let gmr_held_error = 0
+let gmr_mid_error = 0
+
+while gmr_pass < 2
+  if gmr_pass = 1
+    let gmr_word = 16
+  end
+  let level = (floor(gmr_word / 2) % 2) * search_vdd
+  alter vcode0 dc = $&level
+  let level = (floor(gmr_word / 4) % 2) * search_vdd
+  alter vcode1 dc = $&level
+  let level = (floor(gmr_word / 8) % 2) * search_vdd
+  alter vcode2 dc = $&level
+  let level = (floor(gmr_word / 16) % 2) * search_vdd
+  alter vcode3 dc = $&level
+  let level = (gmr_word % 2) * search_vdd
+  alter vhalf dc = $&level
+  alter vrep_en dc = $&search_vdd
+
+  alter vswap dc = 0
+  op
+  let out_plus = v(rep_p) - v(rep_n)
+  let gate_plus = v(xcore.xrep.gp) - v(xcore.xrep.gn)
+  set out_plus = "$&out_plus"
+  set gate_plus = "$&gate_plus"
+  alter vswap dc = $&search_vdd
+  op
+  let out_minus = v(rep_p) - v(rep_n)
+  let gate_minus = v(xcore.xrep.gp) - v(xcore.xrep.gn)
+  let gmr = ($out_plus - out_minus) / ($gate_plus - gate_minus)
+  set gmr_text = "$&gmr"
+  setplot const
+  destroy all
+  let error = 100 * ($gmr_text - gmr_target) / gmr_target
+  if gmr_pass = 0
+    let gmr_held_error = abs(error)
+  else
+    let gmr_mid_error = error
+  end
+  let gmr_pass = gmr_pass + 1
+end
+alter vrep_en dc = 0
+alter vswap dc = 0
+echo "gmr_error_pct = $&gmr_held_error"
+echo "gmr_untrimmed_pct = $&gmr_mid_error"
+.endc
