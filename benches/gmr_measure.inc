@@ -6,7 +6,7 @@
 
 .control
 setplot const
-let gmr_target = 3
+let gmr_target = 2
 let gmr_word = held
 let gmr_pass = 0
 let gmr_held_error = 0

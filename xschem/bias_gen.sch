@@ -11,12 +11,21 @@ T {Core} 0 -470 0 0 0.3 0.3 {}
 T {long mirror at 0.8 uA/um, low Vsg at ss_cold} 40 -340 0 0 0.2 0.2 {}
 T {matches M3} 340 -340 0 0 0.2 0.2 {}
 T {transconductor, 31 uA/um like LNA M1} 40 -140 0 0 0.2 0.2 {}
-T {K = 4 units of M1} 340 -140 0 0 0.2 0.2 {}
+T {K = 4, copy 1 of 4 of M1} 340 -140 0 0 0.2 0.2 {}
+T {Transconductor copies} 1200 -470 0 0 0.3 0.3 {}
+T {M2 is four single-finger copies of M1, not one nf=4 device. Without
+ngbehavior=hs, ngspice bins a multi-finger device by its total width, which
+leaves M2 at 1.6 times M1 and the core at 7 uA instead of 31 uA.} 1200 -420 0 0 0.2 0.2 {}
+T {copy 2 of 4} 1240 -140 0 0 0.2 0.2 {}
+T {copy 3 of 4} 1440 -140 0 0 0.2 0.2 {}
+T {copy 4 of 4} 1640 -140 0 0 0.2 0.2 {}
 T {R_B = 3.0 kohm, gm(M1) x R_B = 0.8 at 31 uA} 350 10 0 0 0.2 0.2 {}
 T {Start-up} 600 -470 0 0 0.3 0.3 {}
 T {weak pull-up, under 1 uA} 640 -340 0 0 0.2 0.2 {}
 T {holds st low once nb is up} 640 -140 0 0 0.2 0.2 {}
-T {kick from pb into nb, off when running} 940 -140 0 0 0.2 0.2 {}
+T {pulls pb down until nb is up} 940 -140 0 0 0.2 0.2 {}
+T {MS3 sinks from pb to vss instead of feeding nb. At ss_cold pb sits
+below nb, so a pb-to-nb path would pull nb down while the start-up is on.} 640 -60 0 0 0.2 0.2 {}
 T {Outputs} 0 130 0 0 0.3 0.3 {}
 T {8/5 of M4, 50 uA} 40 260 0 0 0.2 0.2 {}
 T {8/5 of M4, 50 uA} 340 260 0 0 0.2 0.2 {}
@@ -65,7 +74,7 @@ C {devices/lab_pin.sym} 20 -180 3 0 {name=l9 lab=nb}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 20 -120 1 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -150 2 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M2 L=0.15 W=4 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M2A L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -74,6 +83,33 @@ C {devices/lab_pin.sym} 320 -180 3 0 {name=l13 lab=pb}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} 320 -120 1 0 {name=l15 lab=ns}
 C {devices/lab_pin.sym} 320 -150 2 0 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=M2B L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -180 3 0 {name=l66 lab=pb}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l67 lab=nb}
+C {devices/lab_pin.sym} 1220 -120 1 0 {name=l68 lab=ns}
+C {devices/lab_pin.sym} 1220 -150 2 0 {name=l69 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=M2C L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -180 3 0 {name=l70 lab=pb}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l71 lab=nb}
+C {devices/lab_pin.sym} 1420 -120 1 0 {name=l72 lab=ns}
+C {devices/lab_pin.sym} 1420 -150 2 0 {name=l73 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=M2D L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -180 3 0 {name=l74 lab=pb}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l75 lab=nb}
+C {devices/lab_pin.sym} 1620 -120 1 0 {name=l76 lab=ns}
+C {devices/lab_pin.sym} 1620 -150 2 0 {name=l77 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RB W=1 L=8.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -30 3 0 {name=l17 lab=ns}
 C {devices/lab_pin.sym} 320 30 1 0 {name=l18 lab=vss}
@@ -103,7 +139,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -180 3 0 {name=l28 lab=pb}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l29 lab=st}
-C {devices/lab_pin.sym} 920 -120 1 0 {name=l30 lab=nb}
+C {devices/lab_pin.sym} 920 -120 1 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 920 -150 2 0 {name=l31 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MO1 L=1 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

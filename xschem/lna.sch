@@ -56,11 +56,11 @@ C {devices/lab_pin.sym} 1560 100 0 0 {name=l18 sig_type=std_logic lab=bleed}
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1600 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {60x, about half of M1 current} 1520 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 100 0 0 {name=RL W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} 1900 100 0 0 {name=RL W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
 C {devices/lab_pin.sym} 1900 70 0 1 {name=l21 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 1900 130 0 1 {name=l22 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1880 100 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {three R_rep units in parallel, 122 ohm} 1840 145 0 0 0.2 0.2 {}
+T {five units in parallel, 120 ohm} 1840 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2220 100 0 0 {name=RF W=5.73 L=7.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2220 70 0 1 {name=l24 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2220 130 0 1 {name=l25 sig_type=std_logic lab=fb}

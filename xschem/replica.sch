@@ -85,30 +85,30 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l33 sig_type=std_logic lab=rep_p}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l34 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l34 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {M1/8 at M1 density} 240 445 0 0 0.2 0.2 {}
+T {M1/8 at M1 density, gn drives rep_p} 240 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MRN L=0.15 W=40 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 370 0 1 {name=l37 sig_type=std_logic lab=rep_n}
-C {devices/lab_pin.sym} 600 400 0 0 {name=l38 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 600 400 0 0 {name=l38 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {M1/8 at M1 density} 560 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 400 0 0 {name=RRP W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+T {M1/8 at M1 density, gp drives rep_n} 560 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 400 0 0 {name=RRP W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=3}
 C {devices/lab_pin.sym} 940 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 430 0 1 {name=l42 sig_type=std_logic lab=rep_p}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {R_rep, gm*R_rep = k at code 8} 880 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 400 0 0 {name=RRN W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
+T {R_rep 200 ohm, gm*R_rep = k at code 8} 880 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 400 0 0 {name=RRN W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=3}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l45 sig_type=std_logic lab=rep_n}
 C {devices/lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {R_rep, gm*R_rep = k at code 8} 1200 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=MT L=1 W=850 nf=85 mult=1
+T {R_rep 200 ohm, gm*R_rep = k at code 8} 1200 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=MT L=1 W=1700 nf=170 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -116,8 +116,8 @@ C {devices/lab_pin.sym} 1600 370 0 1 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1560 400 0 0 {name=l48 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1600 430 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 400 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {21x tail diode, 2.5 mA, sets M1 density} 1520 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MTD L=1 W=40 nf=4 mult=1
+T {21x tail diode, 2.5 mA, wide for low Vdsat} 1520 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MTD L=1 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 2520 400 0 0 {name=l59 sig_type=std_logic lab=gdiode}
 C {devices/lab_pin.sym} 2560 430 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2560 400 0 1 {name=l61 sig_type=std_logic lab=vss}
 T {replica density, 125 uA} 2480 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MSI L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MSI L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 280 700 0 0 {name=l63 sig_type=std_logic lab=istring}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l65 sig_type=std_logic lab=vss}
 T {istring termination} 240 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 700 0 0 {name=MSB L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 620 700 0 0 {name=MSB L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 960 670 0 1 {name=l70 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 920 700 0 0 {name=l71 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 960 730 0 1 {name=l72 sig_type=std_logic lab=sg_bot}
 C {devices/lab_pin.sym} 960 700 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 700 0 0 {name=MSK L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 700 0 0 {name=MSK L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1600 670 0 1 {name=l78 sig_type=std_logic lab=ref_bot}
 C {devices/lab_pin.sym} 1560 700 0 0 {name=l79 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l80 sig_type=std_logic lab=sk_bot}
 C {devices/lab_pin.sym} 1600 700 0 1 {name=l81 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MSF L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MSF L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1920 670 0 1 {name=l82 sig_type=std_logic lab=sf}
 C {devices/lab_pin.sym} 1880 700 0 0 {name=l83 sig_type=std_logic lab=istring}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 700 0 1 {name=l85 sig_type=std_logic lab=vss}
-T {feeds pfet string sources} 1840 745 0 0 0.2 0.2 {}
+T {feeds the gate level top-up} 1840 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 700 0 0 {name=MSFS L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -209,270 +209,218 @@ C {devices/lab_pin.sym} 2520 700 0 0 {name=l91 sig_type=std_logic lab=pstring}
 C {devices/lab_pin.sym} 2560 730 0 1 {name=l92 sig_type=std_logic lab=pstring}
 C {devices/lab_pin.sym} 2560 700 0 1 {name=l93 sig_type=std_logic lab=vdd}
 T {weak inversion, low Vdsat} 2480 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MPSG L=0.5 W=60 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MPSG L=0.5 W=90 nf=9 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l95 sig_type=std_logic lab=pstring}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l96 sig_type=std_logic lab=gtop}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l96 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l97 sig_type=std_logic lab=vdd}
-T {1:1 source, gate string} 240 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1000 0 0 {name=MPSK L=0.5 W=60 nf=6 mult=1
+T {1.5x, returns the string current plus a fixed tail lift} 240 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1000 0 0 {name=MPOFF L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 970 0 1 {name=l98 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 1000 0 0 {name=l99 sig_type=std_logic lab=pstring}
-C {devices/lab_pin.sym} 640 1030 0 1 {name=l100 sig_type=std_logic lab=ref_top}
+C {devices/lab_pin.sym} 600 1000 0 0 {name=l99 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 640 1030 0 1 {name=l100 sig_type=std_logic lab=pstring}
 C {devices/lab_pin.sym} 640 1000 0 1 {name=l101 sig_type=std_logic lab=vdd}
-T {1:1 source, k string} 560 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1000 0 0 {name=MPOFF L=0.15 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 970 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 1000 0 0 {name=l103 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 960 1030 0 1 {name=l104 sig_type=std_logic lab=pstring}
-C {devices/lab_pin.sym} 960 1000 0 1 {name=l105 sig_type=std_logic lab=vdd}
-T {holds sources off} 880 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RSG1 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 970 0 1 {name=l106 sig_type=std_logic lab=gtop}
-C {devices/lab_pin.sym} 1260 1030 0 1 {name=l107 sig_type=std_logic lab=i_gate}
-C {devices/lab_pin.sym} 1240 1000 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {dV = 2 halves x 50 uA} 1200 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RSG2 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1580 970 0 1 {name=l109 sig_type=std_logic lab=i_gate}
-C {devices/lab_pin.sym} 1580 1030 0 1 {name=l110 sig_type=std_logic lab=gbot}
-C {devices/lab_pin.sym} 1560 1000 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RSK1 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1900 970 0 1 {name=l112 sig_type=std_logic lab=ref_top}
-C {devices/lab_pin.sym} 1900 1030 0 1 {name=l113 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 1880 1000 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {k string half unit} 1840 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2220 1000 0 0 {name=RSK2 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2220 970 0 1 {name=l115 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 2220 1030 0 1 {name=l116 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 2200 1000 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2540 1000 0 0 {name=RSK3 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2540 970 0 1 {name=l118 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 2540 1030 0 1 {name=l119 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 2520 1000 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=RSK4 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 1270 0 1 {name=l121 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 300 1330 0 1 {name=l122 sig_type=std_logic lab=k4}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 620 1300 0 0 {name=RSK5 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 620 1270 0 1 {name=l124 sig_type=std_logic lab=k4}
-C {devices/lab_pin.sym} 620 1330 0 1 {name=l125 sig_type=std_logic lab=k5}
-C {devices/lab_pin.sym} 600 1300 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 940 1300 0 0 {name=RSK6 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 940 1270 0 1 {name=l127 sig_type=std_logic lab=k5}
-C {devices/lab_pin.sym} 940 1330 0 1 {name=l128 sig_type=std_logic lab=k6}
-C {devices/lab_pin.sym} 920 1300 0 0 {name=l129 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=RSK7 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 1270 0 1 {name=l130 sig_type=std_logic lab=k6}
-C {devices/lab_pin.sym} 1260 1330 0 1 {name=l131 sig_type=std_logic lab=ref_bot}
-C {devices/lab_pin.sym} 1240 1300 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1580 1300 0 0 {name=RD1 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1580 1270 0 1 {name=l133 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 1330 0 1 {name=l134 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1560 1300 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {10 R_rep units} 1520 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 1300 0 0 {name=RD2 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1900 1270 0 1 {name=l136 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1900 1330 0 1 {name=l137 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1880 1300 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2220 1300 0 0 {name=RD3 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2220 1270 0 1 {name=l139 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 2220 1330 0 1 {name=l140 sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 2200 1300 0 0 {name=l141 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2540 1300 0 0 {name=RD4 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2540 1270 0 1 {name=l142 sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 2540 1330 0 1 {name=l143 sig_type=std_logic lab=d4}
-C {devices/lab_pin.sym} 2520 1300 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RD5 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 1570 0 1 {name=l145 sig_type=std_logic lab=d4}
-C {devices/lab_pin.sym} 300 1630 0 1 {name=l146 sig_type=std_logic lab=d5}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l147 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 620 1600 0 0 {name=RD6 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 620 1570 0 1 {name=l148 sig_type=std_logic lab=d5}
-C {devices/lab_pin.sym} 620 1630 0 1 {name=l149 sig_type=std_logic lab=d6}
-C {devices/lab_pin.sym} 600 1600 0 0 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 940 1600 0 0 {name=RD7 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 940 1570 0 1 {name=l151 sig_type=std_logic lab=d6}
-C {devices/lab_pin.sym} 940 1630 0 1 {name=l152 sig_type=std_logic lab=d7}
-C {devices/lab_pin.sym} 920 1600 0 0 {name=l153 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 1600 0 0 {name=RD8 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 1570 0 1 {name=l154 sig_type=std_logic lab=d7}
-C {devices/lab_pin.sym} 1260 1630 0 1 {name=l155 sig_type=std_logic lab=d8}
-C {devices/lab_pin.sym} 1240 1600 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1580 1600 0 0 {name=RD9 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1580 1570 0 1 {name=l157 sig_type=std_logic lab=d8}
-C {devices/lab_pin.sym} 1580 1630 0 1 {name=l158 sig_type=std_logic lab=d9}
-C {devices/lab_pin.sym} 1560 1600 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1900 1600 0 0 {name=RD10 W=5.73 L=5.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1900 1570 0 1 {name=l160 sig_type=std_logic lab=d9}
-C {devices/lab_pin.sym} 1900 1630 0 1 {name=l161 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 1880 1600 0 0 {name=l162 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 1600 0 0 {name=MD L=1 W=40 nf=4 mult=1
+T {holds the top-up off} 560 1045 0 0 0.2 0.2 {}
+T {Both strings hang from a low-impedance tap and only the nfet sinks set their current, so k is the unit count ratio at every code.} 300 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 1000 0 0 {name=RSG1 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 970 0 1 {name=l102 sig_type=std_logic lab=i_gate}
+C {devices/lab_pin.sym} 940 1030 0 1 {name=l103 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {dV string unit} 880 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RSG2 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 970 0 1 {name=l105 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1260 1030 0 1 {name=l106 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 1240 1000 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RSK1 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1580 970 0 1 {name=l108 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 1580 1030 0 1 {name=l109 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 1560 1000 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {k string unit} 1520 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RSK2 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 970 0 1 {name=l111 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 1900 1030 0 1 {name=l112 sig_type=std_logic lab=k2}
+C {devices/lab_pin.sym} 1880 1000 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2220 1000 0 0 {name=RSK3 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2220 970 0 1 {name=l114 sig_type=std_logic lab=k2}
+C {devices/lab_pin.sym} 2220 1030 0 1 {name=l115 sig_type=std_logic lab=k3}
+C {devices/lab_pin.sym} 2200 1000 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2540 1000 0 0 {name=RSK4 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2540 970 0 1 {name=l117 sig_type=std_logic lab=k3}
+C {devices/lab_pin.sym} 2540 1030 0 1 {name=l118 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 2520 1000 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=RD1 W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1270 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 1330 0 1 {name=l121 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {2 units, 6 R_rep} 240 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1300 0 0 {name=RD2 W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 1270 0 1 {name=l123 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 620 1330 0 1 {name=l124 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 600 1300 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MD L=1 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 1570 0 1 {name=l163 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 2200 1600 0 0 {name=l164 sig_type=std_logic lab=i_tail}
-C {devices/lab_pin.sym} 2240 1630 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2240 1600 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {tail/20, drop tracks R_rep*Itail/2} 2160 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 1600 0 0 {name=MNGT0 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 960 1270 0 1 {name=l126 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l127 sig_type=std_logic lab=i_tail}
+C {devices/lab_pin.sym} 960 1330 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 960 1300 0 1 {name=l129 sig_type=std_logic lab=vss}
+T {0.75x tail diode, ref common mode} 880 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=MNGT0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2560 1570 0 1 {name=l167 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 2520 1600 0 0 {name=l168 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 2560 1630 0 1 {name=l169 sig_type=std_logic lab=gtop}
-C {devices/lab_pin.sym} 2560 1600 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MPGT0 L=0.15 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 1280 1270 0 1 {name=l130 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1240 1300 0 0 {name=l131 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 1280 1330 0 1 {name=l132 sig_type=std_logic lab=i_gate}
+C {devices/lab_pin.sym} 1280 1300 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPGT0 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1870 0 1 {name=l171 sig_type=std_logic lab=gtop}
-C {devices/lab_pin.sym} 280 1900 0 0 {name=l172 sig_type=std_logic lab=crossed}
-C {devices/lab_pin.sym} 320 1930 0 1 {name=l173 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 320 1900 0 1 {name=l174 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1900 0 0 {name=MNGB0 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 1600 1270 0 1 {name=l134 sig_type=std_logic lab=i_gate}
+C {devices/lab_pin.sym} 1560 1300 0 0 {name=l135 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 1600 1330 0 1 {name=l136 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1600 1300 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1300 0 0 {name=MNGB0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1870 0 1 {name=l175 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 600 1900 0 0 {name=l176 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 640 1930 0 1 {name=l177 sig_type=std_logic lab=gbot}
-C {devices/lab_pin.sym} 640 1900 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1900 0 0 {name=MPGB0 L=0.15 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 1920 1270 0 1 {name=l138 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1880 1300 0 0 {name=l139 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 1920 1330 0 1 {name=l140 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 1920 1300 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 1300 0 0 {name=MPGB0 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 1870 0 1 {name=l179 sig_type=std_logic lab=gbot}
-C {devices/lab_pin.sym} 920 1900 0 0 {name=l180 sig_type=std_logic lab=crossed}
-C {devices/lab_pin.sym} 960 1930 0 1 {name=l181 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 960 1900 0 1 {name=l182 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1900 0 0 {name=MNGT1 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 2240 1270 0 1 {name=l142 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 2200 1300 0 0 {name=l143 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 2240 1330 0 1 {name=l144 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 2240 1300 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 1300 0 0 {name=MNGT1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1870 0 1 {name=l183 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1240 1900 0 0 {name=l184 sig_type=std_logic lab=crossed}
-C {devices/lab_pin.sym} 1280 1930 0 1 {name=l185 sig_type=std_logic lab=gtop}
-C {devices/lab_pin.sym} 1280 1900 0 1 {name=l186 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1900 0 0 {name=MPGT1 L=0.15 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 2560 1270 0 1 {name=l146 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 2520 1300 0 0 {name=l147 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 2560 1330 0 1 {name=l148 sig_type=std_logic lab=i_gate}
+C {devices/lab_pin.sym} 2560 1300 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=MPGT1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1870 0 1 {name=l187 sig_type=std_logic lab=gtop}
-C {devices/lab_pin.sym} 1560 1900 0 0 {name=l188 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 1600 1930 0 1 {name=l189 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1600 1900 0 1 {name=l190 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1900 0 0 {name=MNGB1 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l150 sig_type=std_logic lab=i_gate}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l151 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l152 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1600 0 0 {name=MNGB1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1870 0 1 {name=l191 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1880 1900 0 0 {name=l192 sig_type=std_logic lab=crossed}
-C {devices/lab_pin.sym} 1920 1930 0 1 {name=l193 sig_type=std_logic lab=gbot}
-C {devices/lab_pin.sym} 1920 1900 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1900 0 0 {name=MPGB1 L=0.15 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 640 1570 0 1 {name=l154 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 600 1600 0 0 {name=l155 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 640 1630 0 1 {name=l156 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 640 1600 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1600 0 0 {name=MPGB1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 1870 0 1 {name=l195 sig_type=std_logic lab=gbot}
-C {devices/lab_pin.sym} 2200 1900 0 0 {name=l196 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 2240 1930 0 1 {name=l197 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 2240 1900 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 1900 0 0 {name=MNRT0 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 960 1570 0 1 {name=l158 sig_type=std_logic lab=gbot}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l159 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 960 1630 0 1 {name=l160 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 960 1600 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1600 0 0 {name=MNRT0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2560 1870 0 1 {name=l199 sig_type=std_logic lab=ref_p}
-C {devices/lab_pin.sym} 2520 1900 0 0 {name=l200 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 2560 1930 0 1 {name=l201 sig_type=std_logic lab=ref_top}
-C {devices/lab_pin.sym} 2560 1900 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2200 0 0 {name=MPRT0 L=0.15 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 1280 1570 0 1 {name=l162 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 1240 1600 0 0 {name=l163 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 1280 1630 0 1 {name=l164 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 1280 1600 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1600 0 0 {name=MPRT0 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2170 0 1 {name=l203 sig_type=std_logic lab=ref_top}
-C {devices/lab_pin.sym} 280 2200 0 0 {name=l204 sig_type=std_logic lab=crossed}
-C {devices/lab_pin.sym} 320 2230 0 1 {name=l205 sig_type=std_logic lab=ref_p}
-C {devices/lab_pin.sym} 320 2200 0 1 {name=l206 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2200 0 0 {name=MNRB0 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 1600 1570 0 1 {name=l166 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 1560 1600 0 0 {name=l167 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 1600 1630 0 1 {name=l168 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 1600 1600 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1600 0 0 {name=MNRB0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 2170 0 1 {name=l207 sig_type=std_logic lab=ref_n}
-C {devices/lab_pin.sym} 600 2200 0 0 {name=l208 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 640 2230 0 1 {name=l209 sig_type=std_logic lab=ref_bot}
-C {devices/lab_pin.sym} 640 2200 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 2200 0 0 {name=MPRB0 L=0.15 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 1920 1570 0 1 {name=l170 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 1880 1600 0 0 {name=l171 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 1920 1630 0 1 {name=l172 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 1920 1600 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 1600 0 0 {name=MPRB0 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 2170 0 1 {name=l211 sig_type=std_logic lab=ref_bot}
-C {devices/lab_pin.sym} 920 2200 0 0 {name=l212 sig_type=std_logic lab=crossed}
-C {devices/lab_pin.sym} 960 2230 0 1 {name=l213 sig_type=std_logic lab=ref_n}
-C {devices/lab_pin.sym} 960 2200 0 1 {name=l214 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=MNRT1 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 2240 1570 0 1 {name=l174 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 2200 1600 0 0 {name=l175 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 2240 1630 0 1 {name=l176 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 2240 1600 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 1600 0 0 {name=MNRT1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 2170 0 1 {name=l215 sig_type=std_logic lab=ref_n}
-C {devices/lab_pin.sym} 1240 2200 0 0 {name=l216 sig_type=std_logic lab=crossed}
-C {devices/lab_pin.sym} 1280 2230 0 1 {name=l217 sig_type=std_logic lab=ref_top}
-C {devices/lab_pin.sym} 1280 2200 0 1 {name=l218 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 2200 0 0 {name=MPRT1 L=0.15 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 2560 1570 0 1 {name=l178 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 2520 1600 0 0 {name=l179 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 2560 1630 0 1 {name=l180 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 2560 1600 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MPRT1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2170 0 1 {name=l219 sig_type=std_logic lab=ref_top}
-C {devices/lab_pin.sym} 1560 2200 0 0 {name=l220 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 1600 2230 0 1 {name=l221 sig_type=std_logic lab=ref_n}
-C {devices/lab_pin.sym} 1600 2200 0 1 {name=l222 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 2200 0 0 {name=MNRB1 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 320 1870 0 1 {name=l182 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l183 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l184 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 320 1900 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1900 0 0 {name=MNRB1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2170 0 1 {name=l223 sig_type=std_logic lab=ref_p}
-C {devices/lab_pin.sym} 1880 2200 0 0 {name=l224 sig_type=std_logic lab=crossed}
-C {devices/lab_pin.sym} 1920 2230 0 1 {name=l225 sig_type=std_logic lab=ref_bot}
-C {devices/lab_pin.sym} 1920 2200 0 1 {name=l226 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 2200 0 0 {name=MPRB1 L=0.15 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 640 1870 0 1 {name=l186 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 600 1900 0 0 {name=l187 sig_type=std_logic lab=crossed}
+C {devices/lab_pin.sym} 640 1930 0 1 {name=l188 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 640 1900 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1900 0 0 {name=MPRB1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 2170 0 1 {name=l227 sig_type=std_logic lab=ref_bot}
-C {devices/lab_pin.sym} 2200 2200 0 0 {name=l228 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 2240 2230 0 1 {name=l229 sig_type=std_logic lab=ref_p}
-C {devices/lab_pin.sym} 2240 2200 0 1 {name=l230 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 2540 2200 0 0 {name=Cw_rep_p m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2540 2170 0 1 {name=l231 sig_type=std_logic lab=rep_p}
-C {devices/lab_pin.sym} 2540 2230 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {estimated wire load} 2480 2245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 2500 0 0 {name=Cw_rep_n m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 300 2470 0 1 {name=l233 sig_type=std_logic lab=rep_n}
-C {devices/lab_pin.sym} 300 2530 0 1 {name=l234 sig_type=std_logic lab=vss}
-T {estimated wire load} 240 2545 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 2500 0 0 {name=Cw_ref_p m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 620 2470 0 1 {name=l235 sig_type=std_logic lab=ref_p}
-C {devices/lab_pin.sym} 620 2530 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {estimated wire load} 560 2545 0 0 0.2 0.2 {}
-C {devices/capa.sym} 940 2500 0 0 {name=Cw_ref_n m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 940 2470 0 1 {name=l237 sig_type=std_logic lab=ref_n}
-C {devices/lab_pin.sym} 940 2530 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {estimated wire load} 880 2545 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 2500 0 0 {name=Cw_gp m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1260 2470 0 1 {name=l239 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1260 2530 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {estimated wire load} 1200 2545 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1580 2500 0 0 {name=Cw_gn m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1580 2470 0 1 {name=l241 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1580 2530 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 2545 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 1870 0 1 {name=l190 sig_type=std_logic lab=ref_bot}
+C {devices/lab_pin.sym} 920 1900 0 0 {name=l191 sig_type=std_logic lab=straight}
+C {devices/lab_pin.sym} 960 1930 0 1 {name=l192 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 960 1900 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 1260 1900 0 0 {name=Cw_rep_p m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1260 1870 0 1 {name=l194 sig_type=std_logic lab=rep_p}
+C {devices/lab_pin.sym} 1260 1930 0 1 {name=l195 sig_type=std_logic lab=vss}
+T {estimated wire load} 1200 1945 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1580 1900 0 0 {name=Cw_rep_n m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1580 1870 0 1 {name=l196 sig_type=std_logic lab=rep_n}
+C {devices/lab_pin.sym} 1580 1930 0 1 {name=l197 sig_type=std_logic lab=vss}
+T {estimated wire load} 1520 1945 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 1900 0 0 {name=Cw_ref_p m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1900 1870 0 1 {name=l198 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 1900 1930 0 1 {name=l199 sig_type=std_logic lab=vss}
+T {estimated wire load} 1840 1945 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2220 1900 0 0 {name=Cw_ref_n m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2220 1870 0 1 {name=l200 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 2220 1930 0 1 {name=l201 sig_type=std_logic lab=vss}
+T {estimated wire load} 2160 1945 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2540 1900 0 0 {name=Cw_gp m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2540 1870 0 1 {name=l202 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 2540 1930 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {estimated wire load} 2480 1945 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2200 0 0 {name=Cw_gn m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 300 2170 0 1 {name=l204 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 300 2230 0 1 {name=l205 sig_type=std_logic lab=vss}
+T {estimated wire load} 240 2245 0 0 0.2 0.2 {}
