@@ -3,19 +3,31 @@
 # ------------------------------------------------------------------------------
 
 PDK_ROOT   ?= /opt/pdk
-PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD      := build
 NETDIR     := $(BUILD)/netlist
 RTLDIR     := $(BUILD)/rtl
 XHOME      := $(abspath $(BUILD)/xhome)
 CONFIG     := signoff/toluma.toml
+VENV       := $(BUILD)/venv
+PYTHON     := $(abspath $(VENV))/bin/python3
+
+# bench post scripts call python3, which must be the project's venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 LEAVES     := lna trim_dac replica lna_core mixer if_buffer lo_buffer bias_gen comparator
 NETLISTS   := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists rtl frontend test test-logic test-measure signoff pending check clean
-all: netlists rtl
+.PHONY: all netlists rtl venv frontend test-logic test-measure signoff pending check clean
+all: netlists rtl venv
+
+# ------------------------------------------------------------------ python
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scikit-rf pytest matplotlib
+	touch $@
 
 # ------------------------------------------------------------------ netlists
 netlists: $(NETLISTS)
@@ -50,7 +62,7 @@ test-logic: $(RTLDIR)/gm_cal_tb.vvp
 	vvp -n $< | tee $(RTLDIR)/gm_cal_tb.log
 	@grep -Eq '^gm_cal: [0-9]+ passed, [0-9]+ failed$$' $(RTLDIR)/gm_cal_tb.log
 
-test-measure:
+test-measure: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 * Lg and Ld stand outside the drawn core as lumped Q = 8 models at 4 GHz.
 
-.param lg_value = 1.2n
-.param ld_value = 1.0n
+.param lg_value = 2.0n
+.param ld_value = 2.0n
 .param q_inductor = 8
 .param f_q = 4e9
 
@@ -15,9 +15,9 @@
 
 * input and load inductors
 lg      rf_in     lg_series  {lg_value}
-rlg     lg_series rf_g       {2 * pi * f_q * lg_value / q_inductor}
+rlg     lg_series rf_g       {2 * 3.14159265 * f_q * lg_value / q_inductor}
 ld      vdd       ld_series  {ld_value}
-rld     ld_series ld         {2 * pi * f_q * ld_value / q_inductor}
+rld     ld_series ld         {2 * 3.14159265 * f_q * ld_value / q_inductor}
 
 * LNA with trim DAC and replica
 xcore   rf_g ld lna_out code0 code1 code2 code3 half rep_en swap itrim istring

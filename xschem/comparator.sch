@@ -21,10 +21,8 @@ T {latch pull-down} 1040 -190 0 0 0.2 0.2 {}
 T {latch pull-down} 1340 -190 0 0 0.2 0.2 {}
 T {precharge} 740 -40 0 0 0.2 0.2 {}
 T {precharge} 1640 -40 0 0 0.2 0.2 {}
-T {signal pair, long L for matching} 740 160 0 0 0.2 0.2 {}
-T {reference pair, equal to signal pair} 1040 160 0 0 0.2 0.2 {}
-T {reference pair, equal to signal pair} 1340 160 0 0 0.2 0.2 {}
-T {signal pair, long L for matching} 1640 160 0 0 0.2 0.2 {}
+T {input pair, long L for matching} 740 160 0 0 0.2 0.2 {}
+T {input pair, long L for matching} 1640 160 0 0 0.2 0.2 {}
 T {tail, fast enough for 1 mV in 2 ns} 1190 310 0 0 0.2 0.2 {}
 T {Output buffers} 700 330 0 0 0.3 0.3 {}
 T {Two inverters a side keep the load on xa and xb the same whatever the latch holds.} 700 360 0 0 0.2 0.2 {}
@@ -176,34 +174,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 120 3 0 {name=l49 lab=da}
-C {devices/lab_pin.sym} 680 150 0 0 {name=l50 lab=in_p}
+C {devices/lab_pin.sym} 680 150 0 0 {name=l50 lab=sum_p}
 C {devices/lab_pin.sym} 720 180 1 0 {name=l51 lab=tail}
 C {devices/lab_pin.sym} 720 150 2 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MRN L=0.5 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 120 3 0 {name=l53 lab=da}
-C {devices/lab_pin.sym} 980 150 0 0 {name=l54 lab=ref_n}
-C {devices/lab_pin.sym} 1020 180 1 0 {name=l55 lab=tail}
-C {devices/lab_pin.sym} 1020 150 2 0 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 150 0 0 {name=MRP L=0.5 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 120 3 0 {name=l57 lab=db}
-C {devices/lab_pin.sym} 1280 150 0 0 {name=l58 lab=ref_p}
-C {devices/lab_pin.sym} 1320 180 1 0 {name=l59 lab=tail}
-C {devices/lab_pin.sym} 1320 150 2 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MIN L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 120 3 0 {name=l61 lab=db}
-C {devices/lab_pin.sym} 1580 150 0 0 {name=l62 lab=in_n}
+C {devices/lab_pin.sym} 1580 150 0 0 {name=l62 lab=sum_n}
 C {devices/lab_pin.sym} 1620 180 1 0 {name=l63 lab=tail}
 C {devices/lab_pin.sym} 1620 150 2 0 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 300 0 0 {name=MT L=0.15 W=4 nf=2 mult=1
@@ -395,3 +375,41 @@ C {devices/lab_pin.sym} 1300 860 1 0 {name=l150 lab=vss}
 C {devices/capa.sym} 1450 830 0 0 {name=Cw_dec m=1 value=10f}
 C {devices/lab_pin.sym} 1450 800 3 0 {name=l151 lab=dec}
 C {devices/lab_pin.sym} 1450 860 1 0 {name=l152 lab=vss}
+T {Input summer} 700 1000 0 0 0.3 0.3 {}
+T {The pair sees (in_p + ref_n)/2 against (in_n + ref_p)/2, so the decision does not depend on the common modes of the two inputs. A pair for each input traded current between them when the common modes differed.} 700 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 1150 0 0 {name=Rsum_ip W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1120 3 0 {name=l200 lab=in_p}
+C {devices/lab_pin.sym} 700 1180 1 0 {name=l201 lab=sum_p}
+C {devices/lab_pin.sym} 680 1150 0 0 {name=l202 lab=vss}
+T {100 kohm, loads the strings under 2 %} 740 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1150 0 0 {name=Rsum_rn W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1120 3 0 {name=l203 lab=ref_n}
+C {devices/lab_pin.sym} 1000 1180 1 0 {name=l204 lab=sum_p}
+C {devices/lab_pin.sym} 980 1150 0 0 {name=l205 lab=vss}
+T {equal to Rsum_ip} 1040 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 1150 0 0 {name=Rsum_in W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 1120 3 0 {name=l206 lab=in_n}
+C {devices/lab_pin.sym} 1300 1180 1 0 {name=l207 lab=sum_n}
+C {devices/lab_pin.sym} 1280 1150 0 0 {name=l208 lab=vss}
+T {equal to Rsum_ip} 1340 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1150 0 0 {name=Rsum_rp W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1120 3 0 {name=l209 lab=ref_p}
+C {devices/lab_pin.sym} 1600 1180 1 0 {name=l210 lab=sum_n}
+C {devices/lab_pin.sym} 1580 1150 0 0 {name=l211 lab=vss}
+T {equal to Rsum_ip} 1640 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1150 0 0 {name=Csum_p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1120 3 0 {name=l212 lab=sum_p}
+C {devices/lab_pin.sym} 1900 1180 1 0 {name=l213 lab=vss}
+T {20 fF holds the sum against kickback, 2 ns with the summer} 1940 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1150 0 0 {name=Csum_n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1120 3 0 {name=l214 lab=sum_n}
+C {devices/lab_pin.sym} 2200 1180 1 0 {name=l215 lab=vss}
+T {equal to Csum_p} 2240 1160 0 0 0.2 0.2 {}
+T {estimated wire load} 1620 870 0 0 0.15 0.15 {}
+T {estimated wire load} 1770 870 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1600 830 0 0 {name=Cw_sum_p m=1 value=3f}
+C {devices/lab_pin.sym} 1600 800 3 0 {name=l216 lab=sum_p}
+C {devices/lab_pin.sym} 1600 860 1 0 {name=l217 lab=vss}
+C {devices/capa.sym} 1750 830 0 0 {name=Cw_sum_n m=1 value=3f}
+C {devices/lab_pin.sym} 1750 800 3 0 {name=l218 lab=sum_n}
+C {devices/lab_pin.sym} 1750 860 1 0 {name=l219 lab=vss}
