@@ -7,7 +7,7 @@
 * timing
 .param t_reset   = 45n
 .param t_start   = 105n
-.param t_rf      = 1.70u
+.param t_rf      = 2.20u
 .param t_window  = 10n
 .param t_stop    = {t_rf + 2 * t_window}
 
@@ -72,7 +72,7 @@ set num_threads=1
 save v(if_p) v(if_n) v(rf_in) v(vdd) i(vdd) v(done) v(sat) v(cmp_clk) v(dec)
 +    v(code0) v(code1) v(code2) v(code3) v(half) v(xdut.lna_out) v(xdut.xchain.lo_p)
 +    v(xdut.xchain.xcore.xlna.gate)
-tran 5p 1.72u 0 100p
+tran 5p 2.22u 0 100p
 
 * calibration result
 meas tran t_done when v(done) = 0.9 rise = 1
@@ -89,23 +89,23 @@ meas tran trial_b_at find trial_a at = t_b
 meas tran dec_b_at   find decided at = t_bf
 let code_a = floor(trial_a_at + 0.5) - (dec_a_at gt 0.5)
 let code_b = floor(trial_b_at + 0.5) - (dec_b_at lt 0.5)
-meas tran done_end find v(done) at = 1.71u
-meas tran sat_end  find v(sat)  at = 1.71u
+meas tran done_end find v(done) at = 2.21u
+meas tran sat_end  find v(sat)  at = 2.21u
 let done_flag = done_end gt (vsup / 2)
 let sat_flag  = sat_end gt (vsup / 2)
-let settle_ns = (1.70e-6 - t_done) * 1e9
+let settle_ns = (2.20e-6 - t_done) * 1e9
 
 * supply power over both windows
 let p_supply = -v(vdd) * i(vdd)
 meas tran p_cal avg p_supply from = 105n to = t_done
-meas tran p_rx  avg p_supply from = 1.71u to = 1.72u
+meas tran p_rx  avg p_supply from = 2.21u to = 2.22u
 
 * receive checks
-meas tran lna_drain avg v(xdut.lna_out) from = 1.71u to = 1.72u
-meas tran lo_max max v(xdut.xchain.lo_p) from = 1.71u to = 1.72u
-meas tran lo_min min v(xdut.xchain.lo_p) from = 1.71u to = 1.72u
+meas tran lna_drain avg v(xdut.lna_out) from = 2.21u to = 2.22u
+meas tran lo_max max v(xdut.xchain.lo_p) from = 2.21u to = 2.22u
+meas tran lo_min min v(xdut.xchain.lo_p) from = 2.21u to = 2.22u
 meas tran vg_done find v(xdut.xchain.xcore.xlna.gate) at = t_done
-meas tran vg_rf   find v(xdut.xchain.xcore.xlna.gate) at = 1.70u
+meas tran vg_rf   find v(xdut.xchain.xcore.xlna.gate) at = 2.20u
 
 let power_cal_mw = p_cal * 1e3
 let power_rx_mw = p_rx * 1e3

@@ -4,8 +4,8 @@
 `timescale 1ns / 1ps
 
 module gm_cal #(
-    parameter int START_WAIT = 2,   // cycles after rep_en rises or swap changes
-    parameter int SETTLE     = 2    // cycles between a code step and the next decision
+    parameter int START_WAIT = 12,  // cycles after rep_en rises or swap changes
+    parameter int SETTLE     = 3    // cycles between a code step and the next decision
 ) (
     input  logic       clk,
     input  logic       rst_n,
