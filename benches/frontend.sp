@@ -71,7 +71,8 @@ rswap    swap_o    swap    50
 set num_threads=1
 save v(if_p) v(if_n) v(rf_in) v(vdd) i(vdd) v(done) v(sat) v(cmp_clk) v(dec)
 +    v(code0) v(code1) v(code2) v(code3) v(half) v(xdut.lna_out) v(xdut.xchain.lo_p)
-+    v(xdut.xchain.xcore.xlna.gate)
++    v(xdut.xchain.xcore.xlna.gate) v(xdut.xchain.rep_p) v(xdut.xchain.rep_n)
++    v(xdut.xchain.xcore.xrep.gp) v(xdut.xchain.xcore.xrep.gn)
 tran 5p 2.22u 0 100p
 
 * calibration result
@@ -95,6 +96,31 @@ let done_flag = done_end gt (vsup / 2)
 let sat_flag  = sat_end gt (vsup / 2)
 let settle_ns = (2.20e-6 - t_done) * 1e9
 
+* replica gm.R at the held word, from a line through the eight decisions
+let gmr_now = (v(xdut.xchain.rep_p) - v(xdut.xchain.rep_n))
++    / (v(xdut.xchain.xcore.xrep.gp) - v(xdut.xchain.xcore.xrep.gn))
+let fit_n = 0
+let fit_x = 0
+let fit_y = 0
+let fit_xx = 0
+let fit_xy = 0
+foreach edge 1 2 3 4 5 6 7 8
+  meas tran t_edge when v(cmp_clk) = 0.9 fall = $edge
+  let t_probe = t_edge - 1n
+  meas tran code_probe find trial_a at = t_probe
+  meas tran gmr_probe find gmr_now at = t_probe
+  let fit_n = fit_n + 1
+  let fit_x = fit_x + code_probe
+  let fit_y = fit_y + gmr_probe
+  let fit_xx = fit_xx + code_probe * code_probe
+  let fit_xy = fit_xy + code_probe * gmr_probe
+end
+let fit_slope = (fit_n * fit_xy - fit_x * fit_y) / (fit_n * fit_xx - fit_x * fit_x)
+let fit_offset = (fit_y - fit_slope * fit_x) / fit_n
+let held_codes = (code_a + code_b + 1) / 2
+let gmr_held = fit_offset + fit_slope * held_codes
+let gmr_held_error = 100 * abs(gmr_held - 2) / 2
+
 * supply power over both windows
 let p_supply = -v(vdd) * i(vdd)
 meas tran p_cal avg p_supply from = 105n to = t_done
@@ -117,6 +143,7 @@ echo "code_b = $&code_b"
 echo "sat = $&sat_flag"
 echo "done = $&done_flag"
 echo "settle_ns = $&settle_ns"
+echo "gmr_held_error_pct = $&gmr_held_error"
 echo "lna_drain_v = $&lna_drain"
 echo "lo_swing_v = $&lo_swing"
 echo "gate_at_done_v = $&vg_done"
