@@ -96,19 +96,21 @@ test-logic: $(RTLDIR)/gm_cal_tb.vvp
 test-measure: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "------------------------------------------------------------------ signoff/pending"
 	@cat signoff/pending
 
-# the project's test command: sign-off, own tests, open items
+# the project's test command: own tests, sign-off, then the open items whatever the verdict
 check: all
 	$(MAKE) --no-print-directory test-logic
 	$(MAKE) --no-print-directory test-measure
-	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory pending
+	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)
