@@ -20,7 +20,7 @@ LEAVES     := lna trim_dac replica lna_core mixer if_buffer lo_buffer bias_gen c
 NETLISTS   := $(LEAVES:%=$(NETDIR)/%.spice)
 
 .PHONY: all netlists rtl venv frontend test-logic test-measure signoff pending check clean \
-        records record-optable record-headroom record-trip record-rrep
+        records record-optable record-headroom record-trip record-rrep record-curves
 all: netlists rtl venv
 
 # ------------------------------------------------------------------ python
@@ -67,7 +67,7 @@ record = mkdir -p $(RECORDS) build/records && \
 	  signoff sim $(CONFIG) $(2) $(3) $(4) --out build/records/$(1) 2>&1 | grep -E '^$(2) |rror'; } > $(RECORDS)/$(1).txt; \
 	cat $(RECORDS)/$(1).txt
 
-records: record-optable record-headroom record-trip record-rrep
+records: record-optable record-headroom record-trip record-rrep record-curves
 
 record-optable: all
 	$(call record,record-optable,optable,--corner tt)
@@ -87,6 +87,13 @@ record-rrep: all
 	grep -q 'XRR[PN] .*res_high_po W=5.73 L=$(RREP_L) ' build/rrep/lna_core.spice
 	sed -i '/^XRR[PN] /s/ L=$(RREP_L) / L=$(RREP_L85) /' build/rrep/lna_core.spice
 	$(call record,record-rrep,calibration,--corner tt --samples 0,-D netlist_dir=build/rrep)
+
+# S11 and NF curves at typical for the documentation
+record-curves: all
+	signoff sim $(CONFIG) sparams noise --corner tt --out build/records/curves
+	$(PYTHON) scripts/plots.py build/records/curves/spec/sparams/tt/sparams_one_port.s2p \
+	  build/records/curves/spec/noise/tt/noise_input.dat doc/plots/lna_tt.png \
+	  --label "schematic, tt, make record-curves"
 
 # ------------------------------------------------------------------ tests
 test-logic: $(RTLDIR)/gm_cal_tb.vvp
