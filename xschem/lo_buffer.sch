@@ -7,6 +7,9 @@ E {}
 T {------------------------------------------------------------
 lo_buffer.sch  CML LO buffer with self-biased inputs
 ------------------------------------------------------------} 0 -260 0 0 0.3 0.3 {}
+T {The tail is a mirror in parallel with a resistor under a common level two Vgs high.
+The resistor part goes as Vth/R and rises at ss_cold, where the constant-gm
+reference falls to half, so the swing holds there.} 300 -160 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -120 0 0 {name=p1 lab=lo_in_p}
 C {devices/ipin.sym} 40 -90 0 0 {name=p2 lab=lo_in_n}
 C {devices/opin.sym} 40 -60 0 0 {name=p3 lab=lo_p}
@@ -44,7 +47,7 @@ C {devices/lab_pin.sym} 580 250 0 0 {name=l12 lab=gate_n}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l13 lab=common}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l14 lab=vss}
 T {12.5 uA/um at balance, steers with 0.3 V} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=Mtail L=0.15 W=110 nf=22 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=Mtail L=0.15 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -53,7 +56,12 @@ C {devices/lab_pin.sym} 470 470 0 1 {name=l15 lab=common}
 C {devices/lab_pin.sym} 430 500 0 0 {name=l16 lab=ibias}
 C {devices/lab_pin.sym} 470 530 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 470 500 0 1 {name=l18 lab=vss}
-T {2.5 mA at 23 uA/um, Vdsat near 0.12 V} 410 550 0 0 0.2 0.2 {}
+T {0.9 mA, 20:1 copy at the reference density} 410 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 750 500 0 0 {name=Rtail W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 750 470 0 1 {name=l61 lab=common}
+C {devices/lab_pin.sym} 750 530 0 1 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 730 500 0 0 {name=l63 lab=vss}
+T {300 ohm, load width so the ratio tracks} 710 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 750 0 0 {name=Mdiode L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -112,21 +120,26 @@ C {devices/lab_pin.sym} 1330 500 0 0 {name=l42 lab=pgate}
 C {devices/lab_pin.sym} 1370 470 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1370 500 0 1 {name=l44 lab=vdd}
 T {long pfet mirror, low offset} 1310 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 750 0 0 {name=Mcm L=0.15 W=1.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1350 750 0 0 {name=Mcm L=0.15 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1370 720 0 1 {name=l45 lab=vcm}
 C {devices/lab_pin.sym} 1330 750 0 0 {name=l46 lab=vcm}
-C {devices/lab_pin.sym} 1370 780 0 1 {name=l47 lab=shift}
+C {devices/lab_pin.sym} 1370 780 0 1 {name=l47 lab=stack}
 C {devices/lab_pin.sym} 1370 750 0 1 {name=l48 lab=vss}
-T {nfet Vgs for the input level} 1310 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1350 950 0 0 {name=Rshift W=0.35 L=7.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1350 920 0 1 {name=l49 lab=shift}
-C {devices/lab_pin.sym} 1350 980 0 1 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 1330 950 0 0 {name=l51 lab=vss}
-T {8 kohm, tail headroom near 0.35 V} 1310 1000 0 0 0.2 0.2 {}
+T {1 uA/um, near weak inversion} 1310 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 950 0 0 {name=Mcm2 L=0.15 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 920 0 1 {name=l49 lab=stack}
+C {devices/lab_pin.sym} 1330 950 0 0 {name=l50 lab=stack}
+C {devices/lab_pin.sym} 1370 980 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1370 950 0 1 {name=l60 lab=vss}
+T {second Vgs, puts the tail at one Vth} 1310 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=Cvcm model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 770 0 1 {name=l52 lab=vcm}
 C {devices/lab_pin.sym} 1600 830 0 1 {name=l53 lab=vss}
