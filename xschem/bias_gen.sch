@@ -10,16 +10,24 @@ bias_gen.sch  -  constant-gm beta-multiplier bias with start-up
 T {Core} 0 -470 0 0 0.3 0.3 {}
 T {long mirror at 0.8 uA/um, low Vsg at ss_cold} 40 -340 0 0 0.2 0.2 {}
 T {matches M3} 340 -340 0 0 0.2 0.2 {}
-T {transconductor, 31 uA/um like LNA M1} 40 -140 0 0 0.2 0.2 {}
-T {K = 4, copy 1 of 4 of M1} 340 -140 0 0 0.2 0.2 {}
+T {transconductor, 31 uA/um in 4 um fingers like LNA M1,
+16 um for 3 mV sigma(Vt)} 40 -140 0 0 0.2 0.2 {}
+T {K = 8, copy 1 of 8 of M1} 340 -140 0 0 0.2 0.2 {}
 T {Transconductor copies} 1200 -470 0 0 0.3 0.3 {}
-T {M2 is four single-finger copies of M1, not one nf=4 device. Without
-ngbehavior=hs, ngspice bins a multi-finger device by its total width, which
-leaves M2 at 1.6 times M1 and the core at 7 uA instead of 31 uA.} 1200 -420 0 0 0.2 0.2 {}
-T {copy 2 of 4} 1240 -140 0 0 0.2 0.2 {}
-T {copy 3 of 4} 1440 -140 0 0 0.2 0.2 {}
-T {copy 4 of 4} 1640 -140 0 0 0.2 0.2 {}
-T {R_B = 3.0 kohm, gm(M1) x R_B = 0.8 at 31 uA} 350 10 0 0 0.2 0.2 {}
+T {M2 is eight copies of M1 rather than one wide device. Without ngbehavior=hs,
+ngspice bins a multi-finger device by its total width, so only identical devices
+are sure to share a bin.
+M1 sits at Vds = Vgs and M2 at pb, which falls with vdd and temperature, so DIBL
+pulls the core current low at ss_cold. K = 8 puts 125 mV across R_B, which keeps
+that pull and the M1/M2 offset small against it.} 1200 -420 0 0 0.2 0.2 {}
+T {copy 2 of 8} 1240 -140 0 0 0.2 0.2 {}
+T {copy 3 of 8} 1440 -140 0 0 0.2 0.2 {}
+T {copy 4 of 8} 1640 -140 0 0 0.2 0.2 {}
+T {copy 5 of 8} 1840 -140 0 0 0.2 0.2 {}
+T {copy 6 of 8} 2040 -140 0 0 0.2 0.2 {}
+T {copy 7 of 8} 2240 -140 0 0 0.2 0.2 {}
+T {copy 8 of 8} 2440 -140 0 0 0.2 0.2 {}
+T {R_B = 16 units in parallel, 247 ohm, 0.5 mA at tt} 350 10 0 0 0.2 0.2 {}
 T {Start-up} 600 -470 0 0 0.3 0.3 {}
 T {weak pull-up, under 1 uA} 640 -340 0 0 0.2 0.2 {}
 T {holds st low once nb is up} 640 -140 0 0 0.2 0.2 {}
@@ -27,11 +35,11 @@ T {pulls pb down until nb is up} 940 -140 0 0 0.2 0.2 {}
 T {MS3 sinks from pb to vss instead of feeding nb. At ss_cold pb sits
 below nb, so a pb-to-nb path would pull nb down while the start-up is on.} 640 -60 0 0 0.2 0.2 {}
 T {Outputs} 0 130 0 0 0.3 0.3 {}
-T {8/5 of M4, 50 uA} 40 260 0 0 0.2 0.2 {}
-T {8/5 of M4, 50 uA} 340 260 0 0 0.2 0.2 {}
-T {8/5 of M4, 50 uA} 640 260 0 0 0.2 0.2 {}
-T {8/5 of M4, 50 uA} 940 260 0 0 0.2 0.2 {}
-T {8/5 of M4, 50 uA} 1240 260 0 0 0.2 0.2 {}
+T {1/10 of M4, 50 uA} 40 260 0 0 0.2 0.2 {}
+T {1/10 of M4, 50 uA} 340 260 0 0 0.2 0.2 {}
+T {1/10 of M4, 50 uA} 640 260 0 0 0.2 0.2 {}
+T {1/10 of M4, 50 uA} 940 260 0 0 0.2 0.2 {}
+T {1/10 of M4, 50 uA} 1240 260 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 400 0 0 0.3 0.3 {}
 T {estimated wire load} 20 540 0 0 0.15 0.15 {}
 T {estimated wire load} 170 540 0 0 0.15 0.15 {}
@@ -47,7 +55,7 @@ C {devices/opin.sym} -300 -280 0 0 {name=p4 lab=i_if}
 C {devices/opin.sym} -300 -240 0 0 {name=p5 lab=i_lo}
 C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 -160 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=M3 L=1 W=40 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=M3 L=1 W=640 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -56,7 +64,7 @@ C {devices/lab_pin.sym} 20 -380 3 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l2 lab=pb}
 C {devices/lab_pin.sym} 20 -320 1 0 {name=l3 lab=nb}
 C {devices/lab_pin.sym} 20 -350 2 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=M4 L=1 W=40 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=M4 L=1 W=640 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -65,7 +73,7 @@ C {devices/lab_pin.sym} 320 -380 3 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -350 0 0 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 320 -320 1 0 {name=l7 lab=pb}
 C {devices/lab_pin.sym} 320 -350 2 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -74,7 +82,7 @@ C {devices/lab_pin.sym} 20 -180 3 0 {name=l9 lab=nb}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 20 -120 1 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -150 2 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M2A L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M2A L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -83,7 +91,7 @@ C {devices/lab_pin.sym} 320 -180 3 0 {name=l13 lab=pb}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} 320 -120 1 0 {name=l15 lab=ns}
 C {devices/lab_pin.sym} 320 -150 2 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=M2B L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=M2B L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -92,7 +100,7 @@ C {devices/lab_pin.sym} 1220 -180 3 0 {name=l66 lab=pb}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l67 lab=nb}
 C {devices/lab_pin.sym} 1220 -120 1 0 {name=l68 lab=ns}
 C {devices/lab_pin.sym} 1220 -150 2 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=M2C L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=M2C L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -101,7 +109,7 @@ C {devices/lab_pin.sym} 1420 -180 3 0 {name=l70 lab=pb}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l71 lab=nb}
 C {devices/lab_pin.sym} 1420 -120 1 0 {name=l72 lab=ns}
 C {devices/lab_pin.sym} 1420 -150 2 0 {name=l73 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=M2D L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=M2D L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -110,7 +118,43 @@ C {devices/lab_pin.sym} 1620 -180 3 0 {name=l74 lab=pb}
 C {devices/lab_pin.sym} 1580 -150 0 0 {name=l75 lab=nb}
 C {devices/lab_pin.sym} 1620 -120 1 0 {name=l76 lab=ns}
 C {devices/lab_pin.sym} 1620 -150 2 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RB W=1 L=8.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=M2E L=0.15 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -180 3 0 {name=l200 lab=pb}
+C {devices/lab_pin.sym} 1780 -150 0 0 {name=l201 lab=nb}
+C {devices/lab_pin.sym} 1820 -120 1 0 {name=l202 lab=ns}
+C {devices/lab_pin.sym} 1820 -150 2 0 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=M2F L=0.15 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -180 3 0 {name=l204 lab=pb}
+C {devices/lab_pin.sym} 1980 -150 0 0 {name=l205 lab=nb}
+C {devices/lab_pin.sym} 2020 -120 1 0 {name=l206 lab=ns}
+C {devices/lab_pin.sym} 2020 -150 2 0 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -150 0 0 {name=M2G L=0.15 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -180 3 0 {name=l208 lab=pb}
+C {devices/lab_pin.sym} 2180 -150 0 0 {name=l209 lab=nb}
+C {devices/lab_pin.sym} 2220 -120 1 0 {name=l210 lab=ns}
+C {devices/lab_pin.sym} 2220 -150 2 0 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=M2H L=0.15 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -180 3 0 {name=l212 lab=pb}
+C {devices/lab_pin.sym} 2380 -150 0 0 {name=l213 lab=nb}
+C {devices/lab_pin.sym} 2420 -120 1 0 {name=l214 lab=ns}
+C {devices/lab_pin.sym} 2420 -150 2 0 {name=l215 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RB W=1 L=11.0 model=res_high_po spiceprefix=X mult=16}
 C {devices/lab_pin.sym} 320 -30 3 0 {name=l17 lab=ns}
 C {devices/lab_pin.sym} 320 30 1 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l19 lab=vss}

@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 2520 400 0 0 {name=l59 sig_type=std_logic lab=gdiode}
 C {devices/lab_pin.sym} 2560 430 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2560 400 0 1 {name=l61 sig_type=std_logic lab=vss}
 T {replica density, 125 uA} 2480 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MSI L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MSI L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -148,8 +148,8 @@ C {devices/lab_pin.sym} 320 670 0 1 {name=l62 sig_type=std_logic lab=istring}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l63 sig_type=std_logic lab=istring}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {istring termination} 240 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 700 0 0 {name=MSB L=2 W=8 nf=1 mult=1
+T {istring termination, 128 um2 for matching} 240 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 700 0 0 {name=MSB L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 960 670 0 1 {name=l70 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 920 700 0 0 {name=l71 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 960 730 0 1 {name=l72 sig_type=std_logic lab=sg_bot}
 C {devices/lab_pin.sym} 960 700 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 700 0 0 {name=MSK L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 700 0 0 {name=MSK L=4 W=33.1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -174,7 +174,8 @@ C {devices/lab_pin.sym} 1280 670 0 1 {name=l74 sig_type=std_logic lab=sk_bot}
 C {devices/lab_pin.sym} 1240 700 0 0 {name=l75 sig_type=std_logic lab=istring}
 C {devices/lab_pin.sym} 1280 730 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 700 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {1:1 sink, k string} 1200 745 0 0 0.2 0.2 {}
+T {k string sink, 3 % over MSB: the comparator's
+input resistors take that share of the string current} 1200 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 700 0 0 {name=MSKS L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +184,7 @@ C {devices/lab_pin.sym} 1600 670 0 1 {name=l78 sig_type=std_logic lab=ref_bot}
 C {devices/lab_pin.sym} 1560 700 0 0 {name=l79 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l80 sig_type=std_logic lab=sk_bot}
 C {devices/lab_pin.sym} 1600 700 0 1 {name=l81 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MSF L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MSF L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -227,30 +228,31 @@ C {devices/lab_pin.sym} 600 1000 0 0 {name=l99 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 640 1030 0 1 {name=l100 sig_type=std_logic lab=pstring}
 C {devices/lab_pin.sym} 640 1000 0 1 {name=l101 sig_type=std_logic lab=vdd}
 T {holds the top-up off} 560 1045 0 0 0.2 0.2 {}
-T {Both strings hang from a low-impedance tap and only the nfet sinks set their current, so k is the unit count ratio at every code.} 300 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 1000 0 0 {name=RSG1 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {Both strings hang from a low-impedance tap and only the nfet sinks set their current, so k is the unit count ratio at every code once MSK covers the comparator's input current.} 300 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 1000 0 0 {name=RSG1 W=5.73 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 970 0 1 {name=l102 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 940 1030 0 1 {name=l103 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {dV string unit} 880 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RSG2 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {dV string unit, 1.2 kohm, wide for matching;
+120 mV dV keeps comparator offset small in gm.R} 880 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RSG2 W=5.73 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 970 0 1 {name=l105 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 1260 1030 0 1 {name=l106 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 1240 1000 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RSK1 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RSK1 W=5.73 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1580 970 0 1 {name=l108 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 1580 1030 0 1 {name=l109 sig_type=std_logic lab=k1}
 C {devices/lab_pin.sym} 1560 1000 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {k string unit} 1520 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RSK2 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+T {k string unit, same as the dV unit} 1520 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RSK2 W=5.73 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 970 0 1 {name=l111 sig_type=std_logic lab=k1}
 C {devices/lab_pin.sym} 1900 1030 0 1 {name=l112 sig_type=std_logic lab=k2}
 C {devices/lab_pin.sym} 1880 1000 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2220 1000 0 0 {name=RSK3 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2220 1000 0 0 {name=RSK3 W=5.73 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2220 970 0 1 {name=l114 sig_type=std_logic lab=k2}
 C {devices/lab_pin.sym} 2220 1030 0 1 {name=l115 sig_type=std_logic lab=k3}
 C {devices/lab_pin.sym} 2200 1000 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2540 1000 0 0 {name=RSK4 W=1.41 L=2.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2540 1000 0 0 {name=RSK4 W=5.73 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2540 970 0 1 {name=l117 sig_type=std_logic lab=k3}
 C {devices/lab_pin.sym} 2540 1030 0 1 {name=l118 sig_type=std_logic lab=ref_bot}
 C {devices/lab_pin.sym} 2520 1000 0 0 {name=l119 sig_type=std_logic lab=vss}
@@ -336,7 +338,8 @@ C {devices/lab_pin.sym} 960 1570 0 1 {name=l158 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 920 1600 0 0 {name=l159 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 960 1630 0 1 {name=l160 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 960 1600 0 1 {name=l161 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1600 0 0 {name=MNRT0 L=0.15 W=1 nf=1 mult=1
+T {ref switches wide: the comparator's input current flows through them} 1200 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1600 0 0 {name=MNRT0 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -344,7 +347,7 @@ C {devices/lab_pin.sym} 1280 1570 0 1 {name=l162 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 1240 1600 0 0 {name=l163 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 1280 1630 0 1 {name=l164 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 1280 1600 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1600 0 0 {name=MPRT0 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1600 0 0 {name=MPRT0 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -352,7 +355,7 @@ C {devices/lab_pin.sym} 1600 1570 0 1 {name=l166 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 1560 1600 0 0 {name=l167 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 1600 1630 0 1 {name=l168 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 1600 1600 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1600 0 0 {name=MNRB0 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1600 0 0 {name=MNRB0 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -360,7 +363,7 @@ C {devices/lab_pin.sym} 1920 1570 0 1 {name=l170 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 1880 1600 0 0 {name=l171 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 1920 1630 0 1 {name=l172 sig_type=std_logic lab=ref_bot}
 C {devices/lab_pin.sym} 1920 1600 0 1 {name=l173 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1600 0 0 {name=MPRB0 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2220 1600 0 0 {name=MPRB0 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -368,7 +371,7 @@ C {devices/lab_pin.sym} 2240 1570 0 1 {name=l174 sig_type=std_logic lab=ref_bot}
 C {devices/lab_pin.sym} 2200 1600 0 0 {name=l175 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 2240 1630 0 1 {name=l176 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 2240 1600 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 1600 0 0 {name=MNRT1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2540 1600 0 0 {name=MNRT1 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -376,7 +379,7 @@ C {devices/lab_pin.sym} 2560 1570 0 1 {name=l178 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 2520 1600 0 0 {name=l179 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 2560 1630 0 1 {name=l180 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 2560 1600 0 1 {name=l181 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MPRT1 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MPRT1 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -384,7 +387,7 @@ C {devices/lab_pin.sym} 320 1870 0 1 {name=l182 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 280 1900 0 0 {name=l183 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 320 1930 0 1 {name=l184 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 320 1900 0 1 {name=l185 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1900 0 0 {name=MNRB1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 620 1900 0 0 {name=MNRB1 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -392,7 +395,7 @@ C {devices/lab_pin.sym} 640 1870 0 1 {name=l186 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 600 1900 0 0 {name=l187 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 640 1930 0 1 {name=l188 sig_type=std_logic lab=ref_bot}
 C {devices/lab_pin.sym} 640 1900 0 1 {name=l189 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1900 0 0 {name=MPRB1 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 1900 0 0 {name=MPRB1 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
