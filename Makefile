@@ -93,7 +93,7 @@ record-curves: all
 	signoff sim $(CONFIG) sparams noise --corner tt --out build/records/curves
 	$(PYTHON) scripts/plots.py build/records/curves/spec/sparams/tt/sparams_one_port.s2p \
 	  build/records/curves/spec/noise/tt/noise_input.dat doc/plots/lna_tt.png \
-	  --label "schematic, tt, make record-curves"
+	  --label "schematic, tt"
 
 # ------------------------------------------------------------------ tests
 test-logic: $(RTLDIR)/gm_cal_tb.vvp
