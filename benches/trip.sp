@@ -5,32 +5,12 @@
 * The replica outputs are copied by bench sources at their own common mode, and
 * the signal difference that trips the comparator is found by bisection.
 .include $ROOT/benches/control_lines.inc
+.include $ROOT/benches/core_bias.inc
 
-vdd      vdd      0        {vdd}
-
-xcore    rf_g ld lna_out code0 code1 code2 code3 half rep_en swap itrim istring
-+        rep_p rep_n ref_p ref_n vdd 0 lna_core
-xbias    itrim istring imix iif ilo vdd 0 bias_gen
-rload    vdd      ld       3
-rrf      rf_g     0        50
+* the comparator's signal inputs come from the bench
 xcmp     in_p in_n ref_p ref_n cmp_clk dec vdd 0 comparator
-
 vin_p    in_p     0        1.5
 vin_n    in_n     0        1.5
-
-* the other references end in diodes as in their blocks
-xdmix    imix imix 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xdif     iif iif 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xdlo     ilo ilo 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 .control
 set num_threads=1
