@@ -5,7 +5,7 @@ TOLUMA design review
 1. Scope
 ========
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan and the specification added two cases on calibration (C1 and C2). Integration of the first transistor-level release added findings R11 to R14, each shown by a failing simulation. The table gives each failing case, its severity, the fix taken, and the test or run that covers it. Runs named ``record-*`` are Makefile targets outside CI whose output is kept in ``doc/records``. All figures are from the schematic.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan and the specification added two cases on calibration (C1 and C2). Integration of the first transistor-level release added findings R11 to R15, each shown by a simulation; R15 is still open. The table gives each failing case, its severity, the fix taken, and the test or run that covers it. Runs named ``record-*`` are Makefile targets outside CI whose output is kept in ``doc/records``. All figures are from the schematic.
 
 2. Findings
 ===========
@@ -25,7 +25,7 @@ The findings are listed below in the order they were raised.
      - serious
      - Square-law sizing overstates gm/Id, so M1 falls short of gm and the search pins at code 15.
      - Sizes from the kit's own gm/Id at L = 0.15 um. The kit gives about 9.5 /V at 31 uA/um, above the planned 6.5 /V, so RL, Rf and R_rep were set for gm of about 98 mS.
-     - Operating-point table at tt (``make record-optable``, ``doc/operating_points.rst``); frontend, sparams and noise at tt in CI.
+     - Operating-point table at tt (``make record-optable``, TOLUMA operating points, section 1); frontend, sparams and noise at tt in CI.
    * - R2
      - serious
      - A beta multiplier of long devices leaves the untrimmed gm.R out of the DAC's reach at the cold corners.
@@ -101,3 +101,8 @@ The findings are listed below in the order they were raised.
      - The start-up transistor of bias_gen pulled the transconductor gate down at ss_cold, where the pfet gate sits below it.
      - The start-up pulls only the pfet gate, so it can only raise the current.
      - startup at every corner in CI.
+   * - R15
+     - serious, open
+     - Under mismatch the comparator offset reaches several codes: code_a - code_b spans -6 to +12 codes over the 80 samples of the CI calibration run. At ss_cold, where the untrimmed gm.R is 7.8 to 19.4 % low, search a ends at code 15 in 10 of 20 samples and sat rises in 13 of 20. The held word a + b + 1 still meets the 10 % limit (worst 6.56 %, ss_cold sample 13), but with little margin.
+     - Open for the next release: a comparator with a smaller input offset (larger input pair and summer) and more upward reach in the trim DAC.
+     - calibration at every corner with 20 samples in CI, printing code_a, code_b and sat a sample.
