@@ -6,12 +6,15 @@ set -eu
 root=$(pwd)
 cd "$SIGNOFF_DIR"
 
+# ngspice reads $ROOT in the benches' .include lines from the environment
+export ROOT="$root"
+
 {
     echo "* TOLUMA replica gm.R calibration, $SIGNOFF_CORNER seed $SIGNOFF_SEED"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed "s|\$ROOT|$root|g" "$root/benches/calibration.cir"
-    sed "s|\$ROOT|$root|g" "$root/benches/gm_search.inc"
+    cat "$root/benches/calibration.cir"
+    cat "$root/benches/gm_search.inc"
     cat "$root/benches/gmr_measure.inc"
     echo ".end"
 } > calibration.sp

@@ -11,16 +11,8 @@ xbias    itrim istring imix iif ilo vdd 0 bias_gen
 rload    vdd      ld       3
 rrf      rf_g     0        50
 
-* the other references end in diodes as in their blocks
-xdmix    imix imix 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xdif     iif iif 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xdlo     ilo ilo 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+* the references of the mixer, IF buffer and LO buffer end in bench diodes
+.include $ROOT/benches/ref_diode.inc
+xdmix    imix     ref_diode
+xdif     iif      ref_diode
+xdlo     ilo      ref_diode

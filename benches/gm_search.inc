@@ -36,14 +36,10 @@ while pass < 2
   let trial = 8
   let weight = 8
   while weight >= 1
-    let level = (trial % 2) * search_vdd
-    alter vcode0 dc = $&level
-    let level = (floor(trial / 2) % 2) * search_vdd
-    alter vcode1 dc = $&level
-    let level = (floor(trial / 4) % 2) * search_vdd
-    alter vcode2 dc = $&level
-    let level = (floor(trial / 8) % 2) * search_vdd
-    alter vcode3 dc = $&level
+    foreach bit 0 1 2 3
+      let level = (floor(trial / 2^$bit) % 2) * search_vdd
+      alter vcode$bit dc = $&level
+    end
     tran 20p 19.5n
     let dec_end = v(dec)[length(v(dec)) - 1]
     set decision = 0
@@ -75,14 +71,10 @@ end
 * held word in half-LSB steps, replica off
 let held = code_a + code_b + 1
 let held_code = floor(held / 2)
-let level = (held_code % 2) * search_vdd
-alter vcode0 dc = $&level
-let level = (floor(held_code / 2) % 2) * search_vdd
-alter vcode1 dc = $&level
-let level = (floor(held_code / 4) % 2) * search_vdd
-alter vcode2 dc = $&level
-let level = (floor(held_code / 8) % 2) * search_vdd
-alter vcode3 dc = $&level
+foreach bit 0 1 2 3
+  let level = (floor(held_code / 2^$bit) % 2) * search_vdd
+  alter vcode$bit dc = $&level
+end
 let level = (held % 2) * search_vdd
 alter vhalf dc = $&level
 alter vswap dc = 0

@@ -16,14 +16,10 @@ while gmr_pass < 2
   if gmr_pass = 1
     let gmr_word = 16
   end
-  let level = (floor(gmr_word / 2) % 2) * search_vdd
-  alter vcode0 dc = $&level
-  let level = (floor(gmr_word / 4) % 2) * search_vdd
-  alter vcode1 dc = $&level
-  let level = (floor(gmr_word / 8) % 2) * search_vdd
-  alter vcode2 dc = $&level
-  let level = (floor(gmr_word / 16) % 2) * search_vdd
-  alter vcode3 dc = $&level
+  foreach bit 0 1 2 3
+    let level = (floor(gmr_word / 2^($bit + 1)) % 2) * search_vdd
+    alter vcode$bit dc = $&level
+  end
   let level = (gmr_word % 2) * search_vdd
   alter vhalf dc = $&level
   alter vrep_en dc = $&search_vdd

@@ -2,6 +2,9 @@
 * ------------------------------------------------------------------------------
 * sparams.sp  -  S11, K and delta of the calibrated LNA
 * ------------------------------------------------------------------------------
+* ngspice's own figures go to sparams_ngspice.txt, which the post script checks
+* against scikit-rf's reading of the Touchstone files.
+* ------------------------------------------------------------------------------
 .include $ROOT/spice/toluma.spice
 .include $ROOT/benches/control_lines.inc
 
@@ -31,6 +34,7 @@ alter cblock = 1e-21
 sp lin 69 3.1e9 4.8e9
 let s11_db = db(S_1_1)
 meas sp s11_max_db max s11_db from = 3.1e9 to = 4.8e9
+print s11_max_db > sparams_ngspice.txt
 let Rbase = 50
 wrs2p sparams_one_port.s2p
 destroy all
@@ -43,6 +47,8 @@ let rollett = real((1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S
 let delta_mag = mag(delta)
 meas sp k_min min rollett from = 0.1e9 to = 20e9
 meas sp delta_max max delta_mag from = 0.1e9 to = 20e9
+print k_min >> sparams_ngspice.txt
+print delta_max >> sparams_ngspice.txt
 let Rbase = 50
 wrs2p sparams_two_port.s2p
 .endc

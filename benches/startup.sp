@@ -11,28 +11,14 @@ vramp ramp 0 pwl(0 0 1u 1)
 esupply vdd 0 ramp 0 {vdd}
 
 * ---------------------------------------------------------------- receiver diodes
-vtrim i_trim trim_load 0
-xdtrim   trim_load trim_load 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-vlo i_lo lo_load 0
-xdlo     lo_load lo_load 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xdstring i_string i_string 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xdmix    i_mix i_mix 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xdif     i_if i_if 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+vtrim    i_trim   trim_load 0
+vlo      i_lo     lo_load   0
+.include $ROOT/benches/ref_diode.inc
+xdtrim   trim_load ref_diode
+xdlo     lo_load   ref_diode
+xdstring i_string  ref_diode
+xdmix    i_mix     ref_diode
+xdif     i_if      ref_diode
 
 .control
 set num_threads=1

@@ -24,14 +24,10 @@ destroy all
 alter vrep_en dc = $supply_text
 
 foreach code 0 8 15
-  let level = ($code % 2) * $supply_text
-  alter vcode0 dc = $&level
-  let level = (floor($code / 2) % 2) * $supply_text
-  alter vcode1 dc = $&level
-  let level = (floor($code / 4) % 2) * $supply_text
-  alter vcode2 dc = $&level
-  let level = (floor($code / 8) % 2) * $supply_text
-  alter vcode3 dc = $&level
+  foreach bit 0 1 2 3
+    let level = (floor($code / 2^$bit) % 2) * $supply_text
+    alter vcode$bit dc = $&level
+  end
 
   * the replica's own common mode and the reference difference at this code
   op

@@ -60,4 +60,4 @@ Each failure met while building the first release is listed with its cause and t
 2. Bench traps
 ==============
 
-The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression.
+The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it.

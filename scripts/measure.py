@@ -228,8 +228,37 @@ def read_touchstone(name):
         raise MeasureError(f"{path}: {error}")
 
 
+def read_figures(name, names):
+    """Lines 'name = value' of an ngspice print, for the names asked."""
+    path = os.path.join(run_dir(), name)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split("=")
+            try:
+                figures[fields[0].strip()] = float(fields[1])
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}:{number}: not 'name = value'")
+    for wanted in names:
+        if wanted not in figures or not math.isfinite(figures[wanted]):
+            raise MeasureError(f"{path}: no {wanted}")
+    return figures
+
+
+# largest difference allowed between ngspice and scikit-rf, as (absolute, relative)
+AGREEMENT = {"s11_max_db": (0.01, 0.0), "k_min": (1e-4, 1e-3), "delta_max": (1e-4, 1e-3)}
+
+
 def command_sparams(args):
-    """S11 from the one-port file, K and delta from the two-port file."""
+    """S11 from the one-port file, K and delta from the two-port file.
+
+    scikit-rf's reading of the Touchstone files must agree with the figures that
+    ngspice measured on the same points.
+    """
     one_port = read_touchstone(args.one_port)
     two_port = read_touchstone(args.two_port)
     match = two_port_figures(one_port.f, one_port.s, (3.1e9, 4.8e9), (one_port.f[0], one_port.f[-1]))
@@ -237,6 +266,11 @@ def command_sparams(args):
     k_skrf = band_min(two_port.f, two_port.stability, 0.1e9, 20e9)
     if abs(k_skrf - stability["k_min"]) > 1e-3 * max(1.0, abs(k_skrf)):
         raise MeasureError(f"K from scikit-rf {k_skrf:g} differs from the formula {stability['k_min']:g}")
+    skrf_figures = {"s11_max_db": match["s11_max_db"], "k_min": k_skrf, "delta_max": stability["delta_max"]}
+    ngspice = read_figures(args.ngspice, AGREEMENT)
+    for name, (absolute, relative) in AGREEMENT.items():
+        if abs(skrf_figures[name] - ngspice[name]) > absolute + relative * abs(ngspice[name]):
+            raise MeasureError(f"{name}: scikit-rf gives {skrf_figures[name]:g}, ngspice {ngspice[name]:g}")
     print(f"skrf_s11_max_db = {match['s11_max_db']:.4f}")
     print(f"skrf_k_min = {k_skrf:.4f}")
     print(f"skrf_delta_max = {stability['delta_max']:.4f}")
@@ -270,6 +304,7 @@ def main(argv=None):
     sp = sub.add_parser("sparams", help="S11, K and delta from Touchstone files by scikit-rf")
     sp.add_argument("--one-port", required=True)
     sp.add_argument("--two-port", required=True)
+    sp.add_argument("--ngspice", required=True, help="ngspice's print of s11_max_db, k_min and delta_max")
     sp.set_defaults(run=command_sparams)
 
     args = parser.parse_args(argv)

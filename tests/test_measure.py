@@ -172,21 +172,61 @@ def test_two_port_worst_in_both_orders():
     assert low["k_min"] == pytest.approx(high["k_min"])
 
 
-def test_touchstone_through_scikit_rf(tmp_path, capsys, monkeypatch):
-    skrf = pytest.importorskip("skrf")
+def write_attenuator(tmp_path, ngspice_text):
+    """Touchstone file of the attenuator and an ngspice print beside it."""
+    import skrf
+
     freq = skrf.Frequency.from_f(np.linspace(0.1e9, 20e9, 200), unit="Hz")
     skrf.Network(frequency=freq, s=np.repeat(attenuator(1), 200, axis=0), z0=50).write_touchstone(
         str(tmp_path / "lna"))
+    (tmp_path / "ngspice.txt").write_text(ngspice_text)
+
+
+# the attenuator's figures: S11 -20 dB, delta 0.24, K (1 - 0.02 + 0.24^2) / 0.5
+ATTENUATOR_PRINT = "s11_max_db = -2.00000e+01\nk_min = 2.075200e+00\ndelta_max = 2.400000e-01\n"
+SPARAMS_ARGS = ["sparams", "--one-port", "lna.s2p", "--two-port", "lna.s2p", "--ngspice", "ngspice.txt"]
+
+
+def test_touchstone_through_scikit_rf(tmp_path, capsys, monkeypatch):
+    write_attenuator(tmp_path, ATTENUATOR_PRINT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["sparams", "--one-port", "lna.s2p", "--two-port", "lna.s2p"]) == 0
+    assert measure.main(SPARAMS_ARGS) == 0
     out = capsys.readouterr().out
     assert "skrf_s11_max_db = -20.0000" in out
-    assert "skrf_k_min = " in out
+    assert "skrf_k_min = 2.0752" in out
+    assert "skrf_delta_max = 0.2400" in out
+
+
+@pytest.mark.parametrize("line, value", [("s11_max_db", "-1.90000e+01"), ("k_min", "1.037600e+00"),
+                                         ("delta_max", "4.800000e-01")])
+def test_touchstone_disagrees_with_ngspice(tmp_path, monkeypatch, line, value):
+    text = "".join(f"{line} = {value}\n" if row.startswith(line + " ") else row + "\n"
+                   for row in ATTENUATOR_PRINT.splitlines())
+    write_attenuator(tmp_path, text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(SPARAMS_ARGS) == 1
+
+
+@pytest.mark.parametrize("text", ["s11_max_db = -2.00000e+01\nk_min = 2.075200e+00\n",
+                                  ATTENUATOR_PRINT + "delta_max 0.24\n", ""])
+def test_touchstone_ngspice_print_missing_or_garbled(tmp_path, monkeypatch, text):
+    write_attenuator(tmp_path, text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(SPARAMS_ARGS) == 1
+
+
+def test_touchstone_ngspice_print_absent(tmp_path, monkeypatch):
+    write_attenuator(tmp_path, ATTENUATOR_PRINT)
+    (tmp_path / "ngspice.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(SPARAMS_ARGS) == 1
 
 
 def test_touchstone_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["sparams", "--one-port", "none.s2p", "--two-port", "none.s2p"]) == 1
+    (tmp_path / "ngspice.txt").write_text(ATTENUATOR_PRINT)
+    assert measure.main(["sparams", "--one-port", "none.s2p", "--two-port", "none.s2p",
+                         "--ngspice", "ngspice.txt"]) == 1
 
 
 def test_p1db_command_from_files(tmp_path, capsys, monkeypatch):
