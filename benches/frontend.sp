@@ -11,6 +11,13 @@
 .param t_window  = 10n
 .param t_stop    = {t_rf + 2 * t_window}
 
+* the same times for the control section; the receive window t_rx to t_stop is
+* also the DFT window of the post script in signoff/toluma.toml
+.csparam t_start = {t_start}
+.csparam t_rf    = {t_rf}
+.csparam t_rx    = {t_rf + t_window}
+.csparam t_stop  = {t_stop}
+
 * RF port: 4.0 GHz at -40 dBm available from 50 ohm
 .param f_rf      = 4e9
 .param a_rf      = {sqrt(8 * 50 * 1e-7)}
@@ -73,7 +80,7 @@ save v(if_p) v(if_n) v(rf_in) v(vdd) i(vdd) v(done) v(sat) v(cmp_clk) v(dec)
 +    v(code0) v(code1) v(code2) v(code3) v(half) v(xdut.lna_out) v(xdut.xchain.lo_p)
 +    v(xdut.xchain.xcore.xlna.gate) v(xdut.xchain.rep_p) v(xdut.xchain.rep_n)
 +    v(xdut.xchain.xcore.xrep.gp) v(xdut.xchain.xcore.xrep.gn)
-tran 5p 2.22u 0 100p
+tran 5p $&t_stop 0 100p
 
 * calibration result
 meas tran t_done when v(done) = 0.9 rise = 1
@@ -90,11 +97,11 @@ meas tran trial_b_at find trial_a at = t_b
 meas tran dec_b_at   find decided at = t_bf
 let code_a = floor(trial_a_at + 0.5) - (dec_a_at gt 0.5)
 let code_b = floor(trial_b_at + 0.5) - (dec_b_at lt 0.5)
-meas tran done_end find v(done) at = 2.21u
-meas tran sat_end  find v(sat)  at = 2.21u
+meas tran done_end find v(done) at = $&t_rx
+meas tran sat_end  find v(sat)  at = $&t_rx
 let done_flag = done_end gt (vsup / 2)
 let sat_flag  = sat_end gt (vsup / 2)
-let settle_ns = (2.20e-6 - t_done) * 1e9
+let settle_ns = (t_rf - t_done) * 1e9
 
 * replica gm.R at the held word, from a line through the eight decisions
 let gmr_now = (v(xdut.xchain.rep_p) - v(xdut.xchain.rep_n))
@@ -123,15 +130,15 @@ let gmr_held_error = 100 * abs(gmr_held - 2) / 2
 
 * supply power over both windows
 let p_supply = -v(vdd) * i(vdd)
-meas tran p_cal avg p_supply from = 105n to = t_done
-meas tran p_rx  avg p_supply from = 2.21u to = 2.22u
+meas tran p_cal avg p_supply from = $&t_start to = $&t_done
+meas tran p_rx  avg p_supply from = $&t_rx to = $&t_stop
 
 * receive checks
-meas tran lna_drain avg v(xdut.lna_out) from = 2.21u to = 2.22u
-meas tran lo_max max v(xdut.xchain.lo_p) from = 2.21u to = 2.22u
-meas tran lo_min min v(xdut.xchain.lo_p) from = 2.21u to = 2.22u
-meas tran vg_done find v(xdut.xchain.xcore.xlna.gate) at = t_done
-meas tran vg_rf   find v(xdut.xchain.xcore.xlna.gate) at = 2.20u
+meas tran lna_drain avg v(xdut.lna_out) from = $&t_rx to = $&t_stop
+meas tran lo_max max v(xdut.xchain.lo_p) from = $&t_rx to = $&t_stop
+meas tran lo_min min v(xdut.xchain.lo_p) from = $&t_rx to = $&t_stop
+meas tran vg_done find v(xdut.xchain.xcore.xlna.gate) at = $&t_done
+meas tran vg_rf   find v(xdut.xchain.xcore.xlna.gate) at = $&t_rf
 
 let power_cal_mw = p_cal * 1e3
 let power_rx_mw = p_rx * 1e3
