@@ -17,7 +17,7 @@ TOLUMA is a receive front-end IP for UWB ranging anchors on SKY130. It covers IE
 
 ## 1. Results
 
-The figures below come from one run of the README's test command (`make check`, which runs `signoff run signoff/toluma.toml`) in a clean clone of commit 34c4ef9, with an empty HOME. They are schematic figures: the xschem netlists with estimated wire loads and junction areas, on the kit's tt, ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C) and ff_cold (1.98 V, -40 °C) corners. The calibration rows give the range over 20 fixed-seed mismatch samples a corner, the other rows run without mismatch. No figure comes from an extracted layout or from the model yet. The rows marked (own) are the project's own rows; the others are the specification's.
+The figures below come from one run of the README's test command (`make check`, which runs `signoff run signoff/toluma.toml`) in a clean clone of commit 1c454f3, with an empty HOME. They are schematic figures: the xschem netlists with estimated wire loads and junction areas, on the kit's tt, ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C) and ff_cold (1.98 V, -40 °C) corners. The calibration rows give the range over 20 fixed-seed mismatch samples a corner, the other rows run without mismatch. No figure comes from an extracted layout or from the model yet. The rows marked (own) are the project's own rows; the others are the specification's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
