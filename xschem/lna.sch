@@ -9,8 +9,11 @@ C {devices/ipin.sym} 40 0 0 0 {name=p1 lab=rf_g}
 C {devices/iopin.sym} 40 30 0 0 {name=p2 lab=ld}
 C {devices/opin.sym} 40 60 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} 40 90 0 0 {name=p4 lab=ibias}
-C {devices/iopin.sym} 40 120 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} 40 150 0 0 {name=p6 lab=vss}
+C {devices/iopin.sym} 40 120 0 0 {name=p5 lab=vbleed}
+C {devices/iopin.sym} 40 150 0 0 {name=p6 lab=vsb}
+C {devices/ipin.sym} 40 180 0 0 {name=p9 lab=iref}
+C {devices/iopin.sym} 40 210 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} 40 240 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1 L=0.15 W=320 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -20,25 +23,25 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {320u at 31 uA/um, 4u fingers} 240 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MB L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MB L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 70 0 1 {name=l5 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 600 100 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 640 130 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 100 0 0 {name=l6 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 640 130 0 1 {name=l7 sig_type=std_logic lab=vsb}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {one M1 finger, sets M1 density} 560 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MBN L=0.15 W=4 nf=1 mult=1
+T {eight M1 fingers, 1:10} 560 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MBN L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 70 0 1 {name=l9 sig_type=std_logic lab=bleed}
-C {devices/lab_pin.sym} 920 100 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 920 100 0 0 {name=l10 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 960 130 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {copy of MB, same Vds} 880 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 100 0 0 {name=MBD L=0.15 W=8 nf=2 mult=1
+T {two MB fingers, drain near MB's} 880 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 100 0 0 {name=MBD L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -46,16 +49,16 @@ C {devices/lab_pin.sym} 1280 70 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1240 100 0 0 {name=l14 sig_type=std_logic lab=bleed}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l15 sig_type=std_logic lab=bleed}
 C {devices/lab_pin.sym} 1280 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {bleed diode} 1200 145 0 0 0.2 0.2 {}
+T {bleed diode, 1:30} 1200 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 100 0 0 {name=MBL L=0.15 W=480 nf=120 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 70 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1600 70 0 1 {name=l17 sig_type=std_logic lab=vbleed}
 C {devices/lab_pin.sym} 1560 100 0 0 {name=l18 sig_type=std_logic lab=bleed}
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l19 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1600 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {60x, about half of M1 current} 1520 145 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 100 0 1 {name=l20 sig_type=std_logic lab=vbleed}
+T {own source port, about half of M1} 1520 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 100 0 0 {name=RL W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
 C {devices/lab_pin.sym} 1900 70 0 1 {name=l21 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 1900 130 0 1 {name=l22 sig_type=std_logic lab=out}
@@ -75,19 +78,25 @@ C {devices/lab_pin.sym} 300 370 0 1 {name=l29 sig_type=std_logic lab=rf_g}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l30 sig_type=std_logic lab=gate}
 T {3p input coupling} 240 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 400 0 0 {name=RB W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l31 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l31 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l32 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l33 sig_type=std_logic lab=vss}
 T {5k, settles against Miller Cf} 560 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 400 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 370 0 1 {name=l34 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 940 370 0 1 {name=l34 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 940 430 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {filters bias diode noise} 880 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 400 0 0 {name=Cw_gate m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1260 370 0 1 {name=l36 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1260 430 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {estimated wire load} 1200 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1580 400 0 0 {name=Cw_out m=1 value=30f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1580 370 0 1 {name=l38 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1580 430 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 445 0 0 0.2 0.2 {}
+T {dominant pole of the bias loop} 880 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 700 0 0 {name=RS W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 670 0 1 {name=l40 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1260 730 0 1 {name=l41 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1240 700 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {0.4 V lift, MB drain near M1 drain} 1200 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 700 0 0 {name=MK L=2 W=1 nf=1 mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 670 0 1 {name=l44 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1560 700 0 0 {name=l45 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1600 730 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 700 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {six DAC units, fixed whatever the code} 1520 745 0 0 0.2 0.2 {}

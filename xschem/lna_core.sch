@@ -21,15 +21,20 @@ C {devices/opin.sym} 40 360 0 0 {name=p13 lab=rep_p}
 C {devices/opin.sym} 40 390 0 0 {name=p14 lab=rep_n}
 C {devices/opin.sym} 40 420 0 0 {name=p15 lab=ref_p}
 C {devices/opin.sym} 40 450 0 0 {name=p16 lab=ref_n}
-C {devices/iopin.sym} 40 480 0 0 {name=p17 lab=vdd}
-C {devices/iopin.sym} 40 510 0 0 {name=p18 lab=vss}
+C {devices/iopin.sym} 40 480 0 0 {name=p17 lab=vbleed}
+C {devices/iopin.sym} 40 510 0 0 {name=p18 lab=vsb}
+C {devices/iopin.sym} 40 540 0 0 {name=p19 lab=vdd}
+C {devices/iopin.sym} 40 570 0 0 {name=p20 lab=vss}
 C {lna.sym} 300 200 0 0 {name=xlna}
 C {devices/lab_pin.sym} 200 150 0 0 {name=l1 sig_type=std_logic lab=rf_g}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l2 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 200 190 0 0 {name=l3 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 200 210 0 0 {name=l4 sig_type=std_logic lab=i_lna}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 250 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l5 sig_type=std_logic lab=vbleed}
+C {devices/lab_pin.sym} 200 250 0 0 {name=l6 sig_type=std_logic lab=vsb}
+C {devices/lab_pin.sym} 200 270 0 0 {name=l30 sig_type=std_logic lab=itrim}
+C {devices/lab_pin.sym} 200 290 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 200 310 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {trim_dac.sym} 620 200 0 0 {name=xdac}
 C {devices/lab_pin.sym} 520 90 0 0 {name=l7 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 520 110 0 0 {name=l8 sig_type=std_logic lab=code0}

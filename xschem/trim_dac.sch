@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 600 1300 0 0 {name=l134 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1330 0 1 {name=l135 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1300 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {DAC output diode, 125 uA at code 8} 560 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=0.5 W=55 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=0.5 W=440 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 960 1270 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l138 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l139 sig_type=std_logic lab=i_lna}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {0.92:1, M1 at 10 mA} 880 1345 0 0 0.2 0.2 {}
+T {7.3:1 into MB at 1:10} 880 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPR L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
