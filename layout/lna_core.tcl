@@ -1,0 +1,372 @@
+# ------------------------------------------------------------------------------
+# lna_core.tcl  -  drawn LNA core: lna, trim_dac and replica
+# ------------------------------------------------------------------------------
+
+# ---------------------------------------------------------------- devices
+# MOS: name type W L nf units drain gate source body (W and nf are totals)
+# resistors: name res width L count end_a end_b; MIM: name mim W L count top bottom
+set devices {
+    M1          nfet   320    0.15  80   8   out          xlna_gate      vss          vss
+    MB          nfet    32    0.15   8   4   i_lna        xlna_vb        vsb          vss
+    M1_dummy    nfet     4    0.15   1   2   vss          vss            vss          vss
+    MBN         nfet     8    0.15   2   1   xlna_bleed   xlna_vb        vss          vss
+    MBD         pfet    16    0.15   4   1   xlna_bleed   xlna_bleed     vdd          vdd
+    MBL         pfet   480    0.15 120   6   out          xlna_bleed     vbleed       vbleed
+    MK          nfet     1    2      1   1   xlna_vb      itrim          vss          vss
+    RL          res     5.73  9.27   5       out          ld
+    RF          res     5.73  7.0    1       xlna_fb      out
+    RB          res     0.35  4      1       xlna_gate    xlna_vb
+    RS          res     0.35 44      1       xlna_vb      i_lna
+    CF          mim    30    30      6       xlna_gate    xlna_fb
+    CIN         mim    30    25      2       rf_g         xlna_gate
+    CB          mim    30    30      1       xlna_vb      vss
+
+    MI          nfet     1    2      1   1   itrim        itrim          vss          vss
+    MC          nfet     1    2      1   1   xdac_nbase   itrim          vss          vss
+    DAC_dummy   nfet     1    2      1   2   vss          vss            vss          vss
+    MSC         nfet     4    0.15   1   1   xdac_pbias   vdd            xdac_nbase   vss
+    MPD         pfet    60    0.5    6   1   xdac_pbias   xdac_pbias     vdd          vdd
+    MPL         pfet   440    0.5   48   4   i_lna        xdac_pbias     vdd          vdd
+    MPR         pfet    60    0.5    6   1   xdac_x_tail  xdac_pbias     vdd          vdd
+    MPG         pfet    60    0.5    6   1   xdac_x_gate  xdac_pbias     vdd          vdd
+    MSR         pfet    10    0.15   1   1   i_tail       xdac_rep_en_n  xdac_x_tail  vdd
+    MSG         pfet    10    0.15   1   1   i_gate       xdac_rep_en_n  xdac_x_gate  vdd
+    MNA_rep_en  nfet     0.5  0.15   1   1   xdac_rep_en_n rep_en        vss          vss
+    MPA_rep_en  pfet     1    0.15   1   1   xdac_rep_en_n rep_en        vdd          vdd
+
+    MRP         nfet    40    0.15  10   5   rep_p        xrep_gn        xrep_tail    vss
+    MRN         nfet    40    0.15  10   5   rep_n        xrep_gp        xrep_tail    vss
+    PAIR_dummy  nfet     4    0.15   2   2   vss          vss            vss          vss
+    MT          nfet  1700    1    170  17   xrep_tail    i_tail         vss          vss
+    MTD         nfet    80    1      8   1   i_tail       i_tail         vss          vss
+    MD          nfet    60    1      6   1   xrep_dummy   i_tail         vss          vss
+    MG          nfet     4    0.15   1   1   xrep_gdiode  xrep_gdiode    vss          vss
+    MSI         nfet    32    4      4   1   istring      istring        vss          vss
+    MSB         nfet    32    4      4   1   xrep_sg_bot  istring        vss          vss
+    MSK         nfet    33.1  4      4   1   xrep_sk_bot  istring        vss          vss
+    MSF         nfet    32    4      4   1   xrep_sf      istring        vss          vss
+    MSBS        nfet     2    0.15   1   1   xrep_gbot    xrep_on        xrep_sg_bot  vss
+    MSKS        nfet     2    0.15   1   1   xrep_ref_bot xrep_on        xrep_sk_bot  vss
+    MSFS        nfet     2    0.15   1   1   xrep_pstring xrep_on        xrep_sf      vss
+    MPS         pfet    60    0.5    6   1   xrep_pstring xrep_pstring   vdd          vdd
+    MPSG        pfet    90    0.5    9   1   i_gate       xrep_pstring   vdd          vdd
+    MPOFF       pfet     1    0.15   1   1   xrep_pstring xrep_on        vdd          vdd
+    RRP         res     5.73  9.27   3       rep_p        vdd
+    RRN         res     5.73  9.27   3       rep_n        vdd
+    RG          res     1.41 10.3    1       xrep_gdiode  i_gate
+    RSG1        res     5.73 19.5    1       xrep_g1      i_gate
+    RSG2        res     5.73 19.5    1       xrep_gbot    xrep_g1
+    RSK1        res     5.73 19.5    1       xrep_k1      xrep_dummy
+    RSK2        res     5.73 19.5    1       xrep_k2      xrep_k1
+    RSK3        res     5.73 19.5    1       xrep_k3      xrep_k2
+    RSK4        res     5.73 19.5    1       xrep_ref_bot xrep_k3
+    RD1         res     5.73  9.27   1       xrep_d1      vdd
+    RD2         res     5.73  9.27   1       xrep_dummy   xrep_d1
+    RES_dummy   res     5.73  9.27   2       vss          vss
+}
+
+# DAC bit slices, one unit each: mirror unit, switch and code inverter
+foreach bit {code0 code1 code2 code3 half} {
+    append devices "
+    MC_$bit     nfet     1    2      1   1   xdac_n_$bit   itrim          vss          vss
+    MS_$bit     nfet     4    0.15   1   1   xdac_pbias    xdac_on_$bit   xdac_n_$bit  vss
+    MNA_$bit    nfet     0.5  0.15   1   1   xdac_off_$bit $bit           vss          vss
+    MPA_$bit    pfet     1    0.15   1   1   xdac_off_$bit $bit           vdd          vdd
+    MNB_$bit    nfet     0.5  0.15   1   1   xdac_on_$bit  xdac_off_$bit  vss          vss
+    MPB_$bit    pfet     1    0.15   1   1   xdac_on_$bit  xdac_off_$bit  vdd          vdd"
+}
+
+# replica inverters and swap transmission gates
+foreach {stage input} {rep_en rep_en swap swap} {
+    set first [expr {$stage eq "rep_en" ? "off" : "straight"}]
+    set second [expr {$stage eq "rep_en" ? "on" : "crossed"}]
+    append devices "
+    MNA_$stage.r nfet    0.5  0.15   1   1   xrep_$first   $input         vss          vss
+    MPA_$stage.r pfet    1    0.15   1   1   xrep_$first   $input         vdd          vdd
+    MNB_$stage.r nfet    0.5  0.15   1   1   xrep_$second  xrep_$first    vss          vss
+    MPB_$stage.r pfet    1    0.15   1   1   xrep_$second  xrep_$first    vdd          vdd"
+}
+foreach {name out nGate pGate source nW pW pnf} {
+    GT0 xrep_gp straight crossed i_gate       1 2 1
+    GB0 xrep_gn straight crossed xrep_gbot    1 2 1
+    GT1 xrep_gn crossed  straight i_gate      1 2 1
+    GB1 xrep_gp crossed  straight xrep_gbot   1 2 1
+    RT0 ref_p   straight crossed xrep_dummy   4 8 2
+    RB0 ref_n   straight crossed xrep_ref_bot 4 8 2
+    RT1 ref_n   crossed  straight xrep_dummy  4 8 2
+    RB1 ref_p   crossed  straight xrep_ref_bot 4 8 2
+} {
+    append devices "
+    MN$name     nfet    $nW   0.15   1   1   $out  xrep_$nGate  $source  vss
+    MP$name     pfet    $pW   0.15  $pnf 1   $out  xrep_$pGate  $source  vdd"
+}
+
+# ---------------------------------------------------------------- floorplan
+# Each name places the next unit of that device; rows face the routing channel
+# between them (row 1 below it, row 2 above it).
+set lna_row {M1_dummy M1 M1 MB M1 M1 MB M1 M1 MB M1 M1 MB M1_dummy}
+set pair_row {PAIR_dummy MRP MRN MRP MRN MRP MRN MRP MRN MRP MRN PAIR_dummy}
+set resistor_row {RES_dummy RRP RRN RRP RRN RRP RRN RD1 RD2 RSG1 RSG2 RSK1 RSK2 RSK3 RSK4 RES_dummy}
+set dac_row {DAC_dummy MC_half MC_code3 MC_code1 MI MC MC_code0 MC_code2 DAC_dummy}
+
+set row1 [concat $lna_row RL RL RL RL RL RF $pair_row [lrepeat 17 MT] MTD MD \
+    $resistor_row RG MG MSI MSB MSK MSF MSBS MSKS MSFS MBN MK RB RS]
+set row2 [concat CIN CIN CF CF CF CF CF CF CB [lrepeat 6 MBL] MBD \
+    $dac_row MSC MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
+    MNA_code0 MNB_code0 MNA_code1 MNB_code1 MNA_code2 MNB_code2 MNA_code3 MNB_code3 MNA_half MNB_half \
+    MNA_rep_en MNA_rep_en.r MNB_rep_en.r MNA_swap.r MNB_swap.r \
+    MNGT0 MNGB0 MNGT1 MNGB1 MNRT0 MNRB0 MNRT1 MNRB1 \
+    MPA_code0 MPB_code0 MPA_code1 MPB_code1 MPA_code2 MPB_code2 MPA_code3 MPB_code3 MPA_half MPB_half \
+    MPA_rep_en MPA_rep_en.r MPB_rep_en.r MPA_swap.r MPB_swap.r \
+    MPGT0 MPGB0 MPGT1 MPGB1 MPRT0 MPRB0 MPRT1 MPRB1 \
+    MSR MSG MPOFF MPD MPL MPL MPL MPL MPR MPG MPS MPSG]
+
+# ---------------------------------------------------------------- channel
+# m2 tracks, one a net, in this order from the bottom; widths in um
+set track_width {vss 3.0 vdd 3.0 out 2.0 ld 2.0 rf_g 2.0 xlna_gate 2.0 vbleed 2.0 i_lna 1.0}
+set track_default 0.4
+set track_space   0.5
+set lane          0.4
+set out_dir       build/layout
+
+# ---------------------------------------------------------------- drawing helpers
+proc u {value} { return [expr {round($value * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc centered {layer x y w h} { rect $layer [expr {$x-$w/2}] [expr {$y-$h/2}] [expr {$x+$w/2}] [expr {$y+$h/2}] }
+
+# via1 with m1 long in y and m2 long in x
+proc via1 {x y} {
+    centered m1 $x $y 0.26 0.40
+    centered m2 $x $y 0.40 0.26
+    centered via1 $x $y 0.26 0.26
+}
+proc via2 {x y} {
+    centered m2 $x $y 0.40 0.40
+    centered m3 $x $y 0.40 0.40
+    centered via2 $x $y 0.28 0.28
+}
+proc via3 {x y} {
+    centered m3 $x $y 0.50 0.50
+    centered m4 $x $y 0.50 0.50
+    centered via3 $x $y 0.32 0.32
+}
+proc mcon {x y} {
+    centered li $x $y 0.40 0.17
+    centered m1 $x $y 0.40 0.40
+    centered mcon $x $y 0.17 0.17
+}
+
+# device placed with its bounding box from x0 on; returns its center and box
+proc place {gen inst x0 yref align params} {
+    box values [u $x0] [u $yref] [u $x0] [u $yref]
+    magic::gencell sky130::$gen $inst {*}$params
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {[u $x0] - $x1}]
+    set dy [expr {$align eq "top" ? [u $yref] - $y2 : [u $yref] - $y1}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] / 200.0}] }
+    return [list [expr {($x1+$x2)/2}] [expr {($y1+$y2)/2}] $x1 $y1 $x2 $y2]
+}
+
+# ---------------------------------------------------------------- device table
+array set spec {}
+set words [regexp -all -inline {\S+} $devices]
+set order {}
+for {set i 0} {$i < [llength $words]} {} {
+    set name [lindex $words $i]
+    set type [lindex $words [expr {$i+1}]]
+    set size [expr {$type in {nfet pfet} ? 10 : 7}]
+    set spec($name) [lrange $words [expr {$i+1}] [expr {$i+$size-1}]]
+    lappend order $name
+    incr i $size
+}
+
+load lna_core
+snap internal
+set lanes {}
+
+proc lane_to {row x y net} {
+    lappend ::lanes [list $row $x $y $net]
+}
+
+# ---------------------------------------------------------------- MOS unit
+proc draw_mos {key inst row x0 yref} {
+    lassign $::spec($key) type w l nf units drain gate source body
+    set nf_unit [expr {$nf / $units}]
+    set w_unit [expr {double($w) / $nf}]
+    set w_unit [expr {round($w_unit * 200.0) / 200.0}]
+    set align [expr {$row == 1 ? "top" : "bottom"}]
+    lassign [place sky130_fd_pr__${type}_01v8 $inst [expr {$x0 + 0.9}] $yref $align \
+        [list w $w_unit l $l nf $nf_unit guard 1]] xc yc x1 y1 x2 y2
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set top [expr {$yc + $w_unit / 2}]
+    set pmos [expr {$type eq "pfet"}]
+
+    # gate: poly bar over the top ends, m1 bar over the top contacts
+    set first [expr {$xc - ($nf_unit - 1) / 2.0 * $pitch - $l / 2}]
+    set last  [expr {$xc + ($nf_unit - 1) / 2.0 * $pitch + $l / 2}]
+    rect poly $first [expr {$top + 0.10}] $last [expr {$top + ($pmos ? 0.485 : 0.44)}]
+    set gy [expr {$top + ($pmos ? 0.32 : 0.275)}]
+    set gx [expr {$xc - 0.4}]
+    rect m1 [expr {min($first, $gx - 0.2)}] [expr {$gy - 0.115}] [expr {max($last, $gx + 0.2)}] [expr {$gy + 0.115}]
+    centered m1 $gx $gy 0.40 0.26
+    centered m2 $gx $gy 0.40 0.40
+    centered via1 $gx $gy 0.26 0.26
+    via2 $gx $gy
+    lane_to $row $gx $gy $gate
+
+    # body: guard ring's top side
+    set by [expr {$top + ($pmos ? 0.83 : 0.785)}]
+    set bx [expr {$xc + 0.4}]
+    mcon $bx $by
+    via1 $bx $by
+    via2 $bx $by
+    lane_to $row $bx $by $body
+
+    # source and drain: a via on each column, m2 bars out to the side lanes
+    set ys [expr {$w_unit >= 1 ? -$w_unit / 4 : 0}]
+    set sx [expr {$x1 - 0.5}]
+    set dx [expr {$x2 + 0.5}]
+    set slast $sx
+    set dfirst $dx
+    for {set c 0} {$c <= $nf_unit} {incr c} {
+        set cx [expr {$xc + ($c - $nf_unit / 2.0) * $pitch}]
+        if {$c % 2 == 0} {
+            via1 $cx [expr {$yc + $ys}]
+            set slast $cx
+        } else {
+            via1 $cx [expr {$yc - $ys}]
+            if {$dfirst == $dx} { set dfirst $cx }
+        }
+    }
+    rect m2 $sx [expr {$yc + $ys - 0.13}] [expr {$slast + 0.13}] [expr {$yc + $ys + 0.13}]
+    rect m2 [expr {$dfirst - 0.13}] [expr {$yc - $ys - 0.13}] $dx [expr {$yc - $ys + 0.13}]
+    via2 $sx [expr {$yc + $ys}]
+    via2 $dx [expr {$yc - $ys}]
+    lane_to $row $sx [expr {$yc + $ys}] $source
+    lane_to $row $dx [expr {$yc - $ys}] $drain
+    return [expr {$dx + 0.5}]
+}
+
+# ---------------------------------------------------------------- resistor unit
+proc draw_res {key inst row x0 yref} {
+    lassign $::spec($key) type width l count end_a end_b
+    set code [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $width]
+    set align [expr {$row == 1 ? "top" : "bottom"}]
+    lassign [place sky130_fd_pr__res_high_po_$code $inst [expr {$x0 + 0.9}] $yref $align \
+        [list l $l guard 1]] xc yc x1 y1 x2 y2
+    set pad [expr {$l / 2 + 1.0}]
+    set ax [expr {$x1 - 0.5}]
+    set bx [expr {$x2 + 0.5}]
+    foreach {x y net} [list $ax [expr {$yc + $pad}] $end_a $bx [expr {$yc - $pad}] $end_b] {
+        via1 $xc $y
+        rect m2 $xc [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+        via2 $x $y
+        lane_to $row $x $y $net
+    }
+    set ry [expr {$yc + $l / 2 + 2.645}]
+    mcon $xc $ry
+    via1 $xc $ry
+    via2 $xc $ry
+    lane_to $row $xc $ry vss
+    return [expr {$bx + 0.5}]
+}
+
+# ---------------------------------------------------------------- MIM unit
+# Row 2 only: both plates leave from the bottom edge, the top plate through m4.
+proc draw_mim {key inst row x0 yref} {
+    lassign $::spec($key) type w l count top bottom
+    lassign [place sky130_fd_pr__cap_mim_m3_1 $inst [expr {$x0 + 0.9}] $yref bottom \
+        [list w $w l $l]] xc yc x1 y1 x2 y2
+    set tx [expr {$x1 + 4.0}]
+    set ty [expr {$y1 - 1.0}]
+    rect m4 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] [expr {$y1 + 3.0}]
+    via3 $tx $ty
+    centered m3 $tx $ty 0.40 0.50
+    lane_to $row $tx $ty $top
+    set bx [expr {$x1 + 8.0}]
+    rect m3 [expr {$bx - 0.5}] [expr {$y1 - 1.0}] [expr {$bx + 0.5}] [expr {$y1 + 1.0}]
+    lane_to $row $bx [expr {$y1 - 1.0}] $bottom
+    return [expr {$x2 + 0.5}]
+}
+
+# ---------------------------------------------------------------- rows
+proc draw_row {row names yref} {
+    set x 0.0
+    array set used {}
+    foreach name $names {
+        set n [expr {[info exists used($name)] ? $used($name) : 0}]
+        set used($name) [expr {$n + 1}]
+        set inst "[string map {. _} $name]_$n"
+        switch [lindex $::spec($name) 0] {
+            nfet - pfet { set x [draw_mos $name $inst $row $x $yref] }
+            res         { set x [draw_res $name $inst $row $x $yref] }
+            mim         { set x [draw_mim $name $inst $row $x $yref] }
+        }
+    }
+    foreach name [array names used] {
+        set want [lindex $::spec($name) [expr {[lindex $::spec($name) 0] in {nfet pfet} ? 4 : 3}]]
+        if {$used($name) != $want} { error "$name: $used($name) units placed, $want in the table" }
+    }
+    return $x
+}
+
+# ---------------------------------------------------------------- tracks
+set nets {}
+foreach name $order {
+    set fields $spec($name)
+    set ends [expr {[lindex $fields 0] in {nfet pfet} ? [lrange $fields 5 8] : [lrange $fields 4 5]}]
+    if {[lindex $fields 0] eq "res"} { lappend ends vss }
+    foreach net $ends { if {$net ni $nets} { lappend nets $net } }
+}
+set nets [concat [dict keys $track_width] [lsort [lmap net $nets { expr {[dict exists $track_width $net] ? [continue] : $net} }]]]
+
+set y 1.0
+foreach net $nets {
+    set width [expr {[dict exists $track_width $net] ? [dict get $track_width $net] : $track_default}]
+    set track($net) [expr {$y + $width / 2}]
+    set track_w($net) $width
+    set y [expr {$y + $width + $track_space}]
+}
+set channel_top [expr {$y + 0.5}]
+
+# ---------------------------------------------------------------- placement
+foreach name [concat $row1 $row2] { set placed($name) 1 }
+foreach name $order {
+    if {![info exists placed($name)]} { error "$name is in the table but in no row" }
+}
+set width1 [draw_row 1 $row1 0.0]
+set width2 [draw_row 2 $row2 $channel_top]
+
+# ---------------------------------------------------------------- straps
+foreach entry $lanes {
+    lassign $entry row x y net
+    set ty $track($net)
+    rect m3 [expr {$x - $lane / 2}] [expr {$y - 0.2}] [expr {$x + $lane / 2}] [expr {$ty + ($row == 1 ? 0.2 : -0.2)}]
+    via2 $x $ty
+    lappend reach($net) $x
+}
+foreach net $nets {
+    set xs [lsort -real $reach($net)]
+    set half [expr {$track_w($net) / 2}]
+    set left [expr {[lindex $xs 0] - 0.3}]
+    rect m2 $left [expr {$track($net) - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$track($net) + $half}]
+    box values [u [expr {$left + 0.1}]] [u $track($net)] [u [expr {$left + 0.1}]] [u $track($net)]
+    label $net c metal2
+}
+
+# ---------------------------------------------------------------- output
+select top cell
+file mkdir $out_dir
+gds write $out_dir/lna_core.gds
+puts "lna_core: [llength $lanes] straps, [llength $nets] nets, rows [format %.1f $width1] and [format %.1f $width2] um"
+quit -noprompt
