@@ -26,7 +26,7 @@ if grep -Eq '^(Error|.*[Ff]atal|.*failed)' calibration.log; then
     grep -E 'Error|[Ff]atal|failed' calibration.log | head -5
     exit 1
 fi
-for figure in code_a code_b sat gmr_error_pct gmr_untrimmed_pct; do
+for figure in code_a code_b sat gmr_error_pct gmr_untrimmed_pct lna_bias_error_pct; do
     grep -Eq "^$figure = [-+0-9.eE]+$" calibration.log || { echo "calibration: no $figure"; exit 1; }
 done
-grep -E '^(code_a|code_b|sat|gmr_error_pct|gmr_untrimmed_pct) = ' calibration.log
+grep -E '^(code_a|code_b|sat|gmr_error_pct|gmr_untrimmed_pct|lna_bias_error_pct) = ' calibration.log

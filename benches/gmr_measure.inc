@@ -2,11 +2,14 @@
 * gmr_measure.inc  -  replica gm.R at the held word and at code 8
 * ------------------------------------------------------------------------------
 * gm.R is the slope of the pair's output between +dV and -dV, which the swap
-* gives without moving the common mode. gm_search.inc must run first.
+* gives without moving the common mode. gm_search.inc must run first. The LNA's
+* bias error compares M1's current with ten times its mirror's, both from the
+* core's port currents, at the held word.
 
 .control
 setplot const
 let gmr_target = 2
+let lna_mirror_ratio = 10
 let gmr_word = held
 let gmr_pass = 0
 let gmr_held_error = 0
@@ -26,6 +29,10 @@ while gmr_pass < 2
 
   alter vswap dc = 0
   op
+  if gmr_pass = 0
+    let lna_ratio = (i(vsense_ld) + i(vsense_bleed)) / i(vsense_mb)
+    set lna_ratio = "$&lna_ratio"
+  end
   let out_plus = v(rep_p) - v(rep_n)
   let gate_plus = v(xcore.xrep.gp) - v(xcore.xrep.gn)
   set out_plus = "$&out_plus"
@@ -49,5 +56,7 @@ end
 alter vrep_en dc = 0
 alter vswap dc = 0
 echo "gmr_error_pct = $&gmr_held_error"
+let lna_bias_error = 100 * abs($lna_ratio / lna_mirror_ratio - 1)
+echo "lna_bias_error_pct = $&lna_bias_error"
 echo "gmr_untrimmed_pct = $&gmr_mid_error"
 .endc
