@@ -124,7 +124,13 @@ foreach edge 1 2 3 4 5 6 7 8
 end
 let fit_slope = (fit_n * fit_xy - fit_x * fit_y) / (fit_n * fit_xx - fit_x * fit_x)
 let fit_offset = (fit_y - fit_slope * fit_x) / fit_n
-let held_codes = (code_a + code_b + 1) / 2
+* held word as gm_cal drives it, read from the lines at the start of reception
+let word_lines = (2 * trial_a + v(half) / vsup)
+meas tran held_word find word_lines at = $&t_rf
+let held_word = floor(held_word + 0.5)
+let held_expected = code_a + code_b + 1
+let held_word_error = abs(held_word - held_expected)
+let held_codes = held_word / 2
 let gmr_held = fit_offset + fit_slope * held_codes
 let gmr_held_error = 100 * abs(gmr_held - 2) / 2
 
@@ -135,6 +141,8 @@ meas tran p_rx  avg p_supply from = $&t_rx to = $&t_stop
 
 * receive checks
 meas tran lna_drain avg v(xdut.lna_out) from = $&t_rx to = $&t_stop
+meas tran drain_max max v(xdut.lna_out) from = $&t_rx to = $&t_stop
+meas tran drain_min min v(xdut.lna_out) from = $&t_rx to = $&t_stop
 meas tran lo_max max v(xdut.xchain.lo_p) from = $&t_rx to = $&t_stop
 meas tran lo_min min v(xdut.xchain.lo_p) from = $&t_rx to = $&t_stop
 meas tran vg_done find v(xdut.xchain.xcore.xlna.gate) at = $&t_done
@@ -150,8 +158,13 @@ echo "code_b = $&code_b"
 echo "sat = $&sat_flag"
 echo "done = $&done_flag"
 echo "settle_ns = $&settle_ns"
+echo "held_word = $&held_word"
+echo "held_expected = $&held_expected"
+echo "held_word_error = $&held_word_error"
 echo "gmr_held_error_pct = $&gmr_held_error"
 echo "lna_drain_v = $&lna_drain"
+let drain_swing = (drain_max - drain_min) / 2
+echo "lna_swing_v = $&drain_swing"
 echo "lo_swing_v = $&lo_swing"
 echo "gate_at_done_v = $&vg_done"
 echo "gate_at_rf_v = $&vg_rf"
