@@ -8,22 +8,35 @@
 set devices {
     M1          nfet   320    0.15  80   8   out          xlna_gate      vss          vss
     MB          nfet    32    0.15   8   4   i_lna        xlna_vb        vsb          vss
-    M1_dummy    nfet     4    0.15   1   2   vss          vss            vss          vss
+    M1_dummy    nfet     8    0.15   2   2   vss          vss            vss          vss
     MBN         nfet     8    0.15   2   1   xlna_bleed   xlna_vb        vss          vss
     MBD         pfet    16    0.15   4   1   xlna_bleed   xlna_bleed     vdd          vdd
     MBL         pfet   480    0.15 120   6   out          xlna_bleed     vbleed       vbleed
-    MK          nfet     1    2      1   1   xlna_vb      itrim          vss          vss
+    MK          nfet     6    2      6   2   xlna_pt      itrim          vss          vss
+    MA1         pfet     4    1      1   1   xlna_amp_mirror xlna_drain_sense xlna_amp_tail xlna_amp_tail
+    MA2         pfet     4    1      1   1   xlna_vb      xlna_out_sense xlna_amp_tail xlna_amp_tail
+    MN1         nfet     2    1      1   1   xlna_amp_mirror xlna_amp_mirror vss        vss
+    MN2         nfet     2    1      1   1   xlna_vb      xlna_amp_mirror vss          vss
+    MT.lna      pfet     2    1      1   1   xlna_amp_tail xlna_pt       vdd          vdd
+    MTD.lna     pfet     2    1      1   1   xlna_pt      xlna_pt        vdd          vdd
+    MPU         pfet     1    8      1   1   xlna_vb      xlna_pt        vdd          vdd
     RL          res     5.73  9.27   5       out          ld
     RF          res     5.73  7.0    1       xlna_fb      out
     RB          res     0.35  4      1       xlna_gate    xlna_vb
-    RS          res     0.35 44      1       xlna_vb      i_lna
+    RD1.lna     res     0.35 55      1       i_lna        xlna_drain_1
+    RD2.lna     res     0.35 55      1       xlna_drain_1 xlna_drain_sense
+    RD3.lna     res     0.35 55      1       xlna_drain_sense vss
+    RO1         res     0.35 55      1       out          xlna_out_1
+    RO2         res     0.35 55      1       xlna_out_1   xlna_out_sense
+    RO3         res     0.35 55      1       xlna_out_sense vss
     CF          mim    30    30      6       xlna_gate    xlna_fb
     CIN         mim    30    25      2       rf_g         xlna_gate
     CB          mim    30    30      1       xlna_vb      vss
+    CO          mim    20    20      1       xlna_out_sense vss
 
-    MI          nfet     1    2      1   1   itrim        itrim          vss          vss
-    MC          nfet     1    2      1   1   xdac_nbase   itrim          vss          vss
-    DAC_dummy   nfet     1    2      1   2   vss          vss            vss          vss
+    MI          nfet    40    2     40   2   itrim        itrim          vss          vss
+    MC          nfet    52    2     52   2   xdac_nbase   itrim          vss          vss
+    DAC_dummy   nfet     2    2      2   2   vss          vss            vss          vss
     MSC         nfet     4    0.15   1   1   xdac_pbias   vdd            xdac_nbase   vss
     MPD         pfet    60    0.5    6   1   xdac_pbias   xdac_pbias     vdd          vdd
     MPL         pfet   440    0.5   48   4   i_lna        xdac_pbias     vdd          vdd
@@ -36,7 +49,7 @@ set devices {
 
     MRP         nfet    40    0.15  10   5   rep_p        xrep_gn        xrep_tail    vss
     MRN         nfet    40    0.15  10   5   rep_n        xrep_gp        xrep_tail    vss
-    PAIR_dummy  nfet     4    0.15   2   2   vss          vss            vss          vss
+    PAIR_dummy  nfet     8    0.15   2   2   vss          vss            vss          vss
     MT          nfet  1700    1    170  17   xrep_tail    i_tail         vss          vss
     MTD         nfet    80    1      8   1   i_tail       i_tail         vss          vss
     MD          nfet    60    1      6   1   xrep_dummy   i_tail         vss          vss
@@ -65,10 +78,10 @@ set devices {
     RES_dummy   res     5.73  9.27   2       vss          vss
 }
 
-# DAC bit slices, one unit each: mirror unit, switch and code inverter
-foreach bit {code0 code1 code2 code3 half} {
+# DAC bit slices: mirror fingers of 1/2 (fingers, units), switch and code inverter
+foreach {bit fingers units} {code0 6 2 code1 12 2 code2 24 2 code3 48 2 half 3 1} {
     append devices "
-    MC_$bit     nfet     1    2      1   1   xdac_n_$bit   itrim          vss          vss
+    MC_$bit     nfet  $fingers    2  $fingers $units   xdac_n_$bit   itrim          vss          vss
     MS_$bit     nfet     4    0.15   1   1   xdac_pbias    xdac_on_$bit   xdac_n_$bit  vss
     MNA_$bit    nfet     0.5  0.15   1   1   xdac_off_$bit $bit           vss          vss
     MPA_$bit    pfet     1    0.15   1   1   xdac_off_$bit $bit           vdd          vdd
@@ -107,11 +120,13 @@ foreach {name out nGate pGate source nW pW pnf} {
 set lna_row {M1_dummy M1 M1 MB M1 M1 MB M1 M1 MB M1 M1 MB M1_dummy}
 set pair_row {PAIR_dummy MRP MRN MRP MRN MRP MRN MRP MRN MRP MRN PAIR_dummy}
 set resistor_row {RES_dummy RRP RRN RRP RRN RRP RRN RD1 RD2 RSG1 RSG2 RSK1 RSK2 RSK3 RSK4 RES_dummy}
-set dac_row {DAC_dummy MC_half MC_code3 MC_code1 MI MC MC_code0 MC_code2 DAC_dummy}
+set dac_row {DAC_dummy MC_code3 MC_code2 MI MC_code1 MC MC_code0 MK MC_half
+             MK MC_code0 MC MC_code1 MI MC_code2 MC_code3 DAC_dummy}
 
-set row1 [concat $lna_row RL RL RL RL RL RF $pair_row [lrepeat 17 MT] MTD MD \
-    $resistor_row RG MG MSI MSB MSK MSF MSBS MSKS MSFS MBN MK RB RS]
-set row2 [concat CIN CIN CF CF CF CF CF CF CB [lrepeat 6 MBL] MBD \
+set row1 [concat $lna_row RL RL RL RL RL RF [lrepeat 6 MBL] MBD MBN RB \
+    RD1.lna RD2.lna RD3.lna RO1 RO2 RO3 MN1 MN2 $pair_row [lrepeat 17 MT] MTD MD \
+    $resistor_row RG MG MSI MSB MSK MSF MSBS MSKS MSFS]
+set row2 [concat CIN CIN CF CF CF CF CF CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
     $dac_row MSC MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
     MNA_code0 MNB_code0 MNA_code1 MNB_code1 MNA_code2 MNB_code2 MNA_code3 MNB_code3 MNA_half MNB_half \
     MNA_rep_en MNA_rep_en.r MNB_rep_en.r MNA_swap.r MNB_swap.r \
@@ -145,8 +160,13 @@ proc via1 {x y} {
     centered m2 $x $y 0.40 0.26
     centered via1 $x $y 0.26 0.26
 }
+proc column_via {x y} {
+    centered m1 $x $y 0.26 0.40
+    centered m2 $x $y 0.26 0.40
+    centered via1 $x $y 0.26 0.26
+}
 proc via2 {x y} {
-    centered m2 $x $y 0.40 0.40
+    centered m2 $x $y 0.40 0.30
     centered m3 $x $y 0.40 0.40
     centered via2 $x $y 0.28 0.28
 }
@@ -195,12 +215,13 @@ snap internal
 set lanes {}
 
 proc lane_to {row x y net} {
-    lappend ::lanes [list $row $x $y $net]
+    lappend ::lanes [list $x $y $net]
 }
 
 # ---------------------------------------------------------------- MOS unit
 proc draw_mos {key inst row x0 yref} {
     lassign $::spec($key) type w l nf units drain gate source body
+    set l [expr {double($l)}]
     set nf_unit [expr {$nf / $units}]
     set w_unit [expr {double($w) / $nf}]
     set w_unit [expr {round($w_unit * 200.0) / 200.0}]
@@ -217,9 +238,11 @@ proc draw_mos {key inst row x0 yref} {
     rect poly $first [expr {$top + 0.10}] $last [expr {$top + ($pmos ? 0.485 : 0.44)}]
     set gy [expr {$top + ($pmos ? 0.32 : 0.275)}]
     set gx [expr {$xc - 0.4}]
-    rect m1 [expr {min($first, $gx - 0.2)}] [expr {$gy - 0.115}] [expr {max($last, $gx + 0.2)}] [expr {$gy + 0.115}]
+    rect m1 [expr {min($first - 0.2, $gx - 0.2)}] [expr {$gy - 0.115}] [expr {max($last + 0.2, $gx + 0.2)}] [expr {$gy + 0.115}]
     centered m1 $gx $gy 0.40 0.26
-    centered m2 $gx $gy 0.40 0.40
+    set gb [expr {2 * $yc - $gy}]
+    rect m1 [expr {$first - 0.2}] [expr {$gb - 0.115}] [expr {$last + 0.2}] [expr {$gb + 0.115}]
+    centered m2 $gx $gy 0.40 0.26
     centered via1 $gx $gy 0.26 0.26
     via2 $gx $gy
     lane_to $row $gx $gy $gate
@@ -241,10 +264,10 @@ proc draw_mos {key inst row x0 yref} {
     for {set c 0} {$c <= $nf_unit} {incr c} {
         set cx [expr {$xc + ($c - $nf_unit / 2.0) * $pitch}]
         if {$c % 2 == 0} {
-            via1 $cx [expr {$yc + $ys}]
+            column_via $cx [expr {$yc + $ys}]
             set slast $cx
         } else {
-            via1 $cx [expr {$yc - $ys}]
+            column_via $cx [expr {$yc - $ys}]
             if {$dfirst == $dx} { set dfirst $cx }
         }
     }
@@ -260,6 +283,7 @@ proc draw_mos {key inst row x0 yref} {
 # ---------------------------------------------------------------- resistor unit
 proc draw_res {key inst row x0 yref} {
     lassign $::spec($key) type width l count end_a end_b
+    set l [expr {double($l)}]
     set code [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $width]
     set align [expr {$row == 1 ? "top" : "bottom"}]
     lassign [place sky130_fd_pr__res_high_po_$code $inst [expr {$x0 + 0.9}] $yref $align \
@@ -285,10 +309,10 @@ proc draw_res {key inst row x0 yref} {
 # Row 2 only: both plates leave from the bottom edge, the top plate through m4.
 proc draw_mim {key inst row x0 yref} {
     lassign $::spec($key) type w l count top bottom
-    lassign [place sky130_fd_pr__cap_mim_m3_1 $inst [expr {$x0 + 0.9}] $yref bottom \
+    lassign [place sky130_fd_pr__cap_mim_m3_1 $inst [expr {$x0 + 1.5}] $yref bottom \
         [list w $w l $l]] xc yc x1 y1 x2 y2
     set tx [expr {$x1 + 4.0}]
-    set ty [expr {$y1 - 1.0}]
+    set ty [expr {$y1 - 2.0}]
     rect m4 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] [expr {$y1 + 3.0}]
     via3 $tx $ty
     centered m3 $tx $ty 0.40 0.50
@@ -296,7 +320,7 @@ proc draw_mim {key inst row x0 yref} {
     set bx [expr {$x1 + 8.0}]
     rect m3 [expr {$bx - 0.5}] [expr {$y1 - 1.0}] [expr {$bx + 0.5}] [expr {$y1 + 1.0}]
     lane_to $row $bx [expr {$y1 - 1.0}] $bottom
-    return [expr {$x2 + 0.5}]
+    return [expr {$x2 + 1.1}]
 }
 
 # ---------------------------------------------------------------- rows
@@ -320,47 +344,112 @@ proc draw_row {row names yref} {
     return $x
 }
 
-# ---------------------------------------------------------------- tracks
-set nets {}
-foreach name $order {
-    set fields $spec($name)
-    set ends [expr {[lindex $fields 0] in {nfet pfet} ? [lrange $fields 5 8] : [lrange $fields 4 5]}]
-    if {[lindex $fields 0] eq "res"} { lappend ends vss }
-    foreach net $ends { if {$net ni $nets} { lappend nets $net } }
-}
-set nets [concat [dict keys $track_width] [lsort [lmap net $nets { expr {[dict exists $track_width $net] ? [continue] : $net} }]]]
-
-set y 1.0
-foreach net $nets {
-    set width [expr {[dict exists $track_width $net] ? [dict get $track_width $net] : $track_default}]
-    set track($net) [expr {$y + $width / 2}]
-    set track_w($net) $width
-    set y [expr {$y + $width + $track_space}]
-}
-set channel_top [expr {$y + 0.5}]
-
 # ---------------------------------------------------------------- placement
 foreach name [concat $row1 $row2] { set placed($name) 1 }
 foreach name $order {
     if {![info exists placed($name)]} { error "$name is in the table but in no row" }
 }
 set width1 [draw_row 1 $row1 0.0]
-set width2 [draw_row 2 $row2 $channel_top]
+set lanes1 $lanes
+
+# row 2 is drawn in a cell of its own and placed once the channel is known
+set lanes {}
+load lna_core_row2
+snap internal
+set width2 [draw_row 2 $row2 0.0]
+set lanes2 $lanes
+select top cell
+lassign [box values] row2_left row2_bottom
+load lna_core
+
+# ---------------------------------------------------------------- channel
+# Row 1 straps reach the lower half, row 2 straps the upper half. A net in both
+# halves is joined by a riser left of the rows, so no strap crosses another.
+foreach row {1 2} {
+    foreach entry [set lanes$row] {
+        lassign $entry x y net
+        lappend reach($row,$net) $x
+    }
+}
+set risers {}
+foreach key [lsort [array names reach 1,*]] {
+    set net [string range $key 2 end]
+    if {[info exists reach(2,$net)]} { lappend risers $net }
+}
+foreach net $risers {
+    set x [expr {-1.0 - 0.9 * [lsearch $risers $net]}]
+    lappend reach(1,$net) $x
+    lappend reach(2,$net) $x
+}
+
+# tracks packed from each half's row side; wide nets get their own track
+proc pack {row base} {
+    upvar reach reach track track track_w track_w
+    set spans {}
+    foreach key [array names reach $row,*] {
+        set net [string range $key 2 end]
+        set xs [lsort -real $reach($key)]
+        lappend spans [list $net [expr {[lindex $xs 0] - 0.6}] [expr {[lindex $xs end] + 0.6}]]
+    }
+    set y $base
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        if {![dict exists $::track_width $net]} { continue }
+        set width [dict get $::track_width $net]
+        set track($row,$net) [list [expr {$y + $width / 2}] $left $right]
+        set track_w($row,$net) $width
+        set y [expr {$y + $width + $::track_space}]
+    }
+    set slots {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        if {[dict exists $::track_width $net]} { continue }
+        set slot 0
+        while {$slot < [llength $slots] && [lindex $slots $slot] > $left - $::track_space} { incr slot }
+        if {$slot == [llength $slots]} { lappend slots $right } else { lset slots $slot $right }
+        set track($row,$net) [list [expr {$y + $slot * ($::track_default + $::track_space) + $::track_default / 2}] $left $right]
+        set track_w($row,$net) $::track_default
+    }
+    return [expr {$y + [llength $slots] * ($::track_default + $::track_space)}]
+}
+set middle [pack 1 1.0]
+set channel_top [pack 2 [expr {$middle + 1.0}]]
+set row2_base [expr {$channel_top + 0.5}]
+box values 0 0 0 0
+getcell lna_core_row2
+select cell lna_core_row2_0
+lassign [box values] left bottom
+set dx [expr {$row2_left - $left}]
+set dy [expr {[u $row2_base] - ($bottom - $row2_bottom)}]
+if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+move n $dy
 
 # ---------------------------------------------------------------- straps
-foreach entry $lanes {
-    lassign $entry row x y net
-    set ty $track($net)
-    rect m3 [expr {$x - $lane / 2}] [expr {$y - 0.2}] [expr {$x + $lane / 2}] [expr {$ty + ($row == 1 ? 0.2 : -0.2)}]
-    via2 $x $ty
-    lappend reach($net) $x
+foreach row {1 2} {
+    set shift [expr {$row == 2 ? $row2_base : 0.0}]
+    foreach entry [set lanes$row] {
+        lassign $entry x y net
+        set y [expr {$y + $shift}]
+        set ty [lindex $track($row,$net) 0]
+        set sign [expr {$row == 1 ? 1 : -1}]
+        rect m3 [expr {$x - $lane / 2}] [expr {$y - 0.2 * $sign}] [expr {$x + $lane / 2}] [expr {$ty + 0.2 * $sign}]
+        via2 $x $ty
+    }
 }
-foreach net $nets {
-    set xs [lsort -real $reach($net)]
-    set half [expr {$track_w($net) / 2}]
-    set left [expr {[lindex $xs 0] - 0.3}]
-    rect m2 $left [expr {$track($net) - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$track($net) + $half}]
-    box values [u [expr {$left + 0.1}]] [u $track($net)] [u [expr {$left + 0.1}]] [u $track($net)]
+foreach net $risers {
+    set x [expr {-1.0 - 0.9 * [lsearch $risers $net]}]
+    set low [lindex $track(1,$net) 0]
+    set high [lindex $track(2,$net) 0]
+    rect m3 [expr {$x - $lane / 2}] [expr {$low - 0.2}] [expr {$x + $lane / 2}] [expr {$high + 0.2}]
+    via2 $x $low
+    via2 $x $high
+}
+foreach key [array names track] {
+    lassign $track($key) y left right
+    set net [string range $key 2 end]
+    set half [expr {$track_w($key) / 2}]
+    rect m2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+    box values [u [expr {$left + 0.2}]] [u $y] [u [expr {$left + 0.2}]] [u $y]
     label $net c metal2
 }
 
@@ -368,5 +457,5 @@ foreach net $nets {
 select top cell
 file mkdir $out_dir
 gds write $out_dir/lna_core.gds
-puts "lna_core: [llength $lanes] straps, [llength $nets] nets, rows [format %.1f $width1] and [format %.1f $width2] um"
+puts "lna_core: [llength $lanes1] and [llength $lanes2] straps, [llength $risers] risers, rows [format %.1f $width1] and [format %.1f $width2] um, channel [format %.1f $channel_top] um"
 quit -noprompt
