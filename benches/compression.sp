@@ -34,7 +34,9 @@ cif      if_p     if_n     0.5p
 set num_threads=1
 
 * available power -40 to -10 dBm, named in each file
+let power_count = 0
 foreach power -40 -34 -28 -24 -20 -16 -13 -10
+  let power_count = power_count + 1
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($power / 10))
   alter @vrf[sin] = [ 0 $&amplitude 4e9 0 ]
   tran 2p 20n 0 5p
@@ -43,5 +45,6 @@ foreach power -40 -34 -28 -24 -20 -16 -13 -10
   wrdata $name if_diff
   destroy all
 end
+echo "power_count = $&power_count" > power_count.txt
 .endc
 .end

@@ -12,7 +12,7 @@
 .param t_stop    = {t_rf + 2 * t_window}
 
 * the same times for the control section; the receive window t_rx to t_stop is
-* also the DFT window of the post script in signoff/toluma.toml
+* also the DFT window, which the deck hands to its post script
 .csparam t_start = {t_start}
 .csparam t_rf    = {t_rf}
 .csparam t_rx    = {t_rf + t_window}
@@ -169,9 +169,13 @@ echo "lo_swing_v = $&lo_swing"
 echo "gate_at_done_v = $&vg_done"
 echo "gate_at_rf_v = $&vg_rf"
 
-* IF and RF over the DFT window for the post script
+* IF and RF, and the DFT window, for the post script
 let if_diff = v(if_p) - v(if_n)
 let rf_port = v(rf_in)
 wrdata frontend_if.dat if_diff rf_port
+let window_start_ns = 1e9 * t_rx
+let window_stop_ns = 1e9 * t_stop
+echo "window_start_ns = $&window_start_ns" > frontend_window.txt
+echo "window_stop_ns = $&window_stop_ns" >> frontend_window.txt
 .endc
 .end

@@ -188,7 +188,9 @@ def run_dir():
 
 def command_cg(args):
     t, v_if, v_rf = read_wrdata(os.path.join(run_dir(), args.file), 2)
-    cg = conversion_gain_db(t, v_if, v_rf, args.f_if, args.f_rf, args.start, args.stop)
+    window = read_figures(args.window, ["window_start_ns", "window_stop_ns"])
+    start, stop = 1e-9 * window["window_start_ns"], 1e-9 * window["window_stop_ns"]
+    cg = conversion_gain_db(t, v_if, v_rf, args.f_if, args.f_rf, start, stop)
     print(f"cg_db = {cg:.3f}")
 
 
@@ -204,6 +206,9 @@ def command_p1db(args):
 
     prefix = args.pattern.split("*")[0]
     names = sorted(glob.glob(os.path.join(run_dir(), args.pattern)))
+    count = read_figures(args.runs, ["power_count"])["power_count"]
+    if len(names) != count:
+        raise MeasureError(f"{len(names)} files match {args.pattern}, the deck ran {count:g} powers")
     pin, pout = [], []
     for name in names:
         t, v_if = read_wrdata(name, 1)
@@ -284,8 +289,7 @@ def main(argv=None):
     cg.add_argument("file")
     cg.add_argument("--f-if", type=float, default=500e6)
     cg.add_argument("--f-rf", type=float, default=4e9)
-    cg.add_argument("--start", type=float, required=True)
-    cg.add_argument("--stop", type=float, required=True)
+    cg.add_argument("--window", required=True, help="the deck's print of window_start_ns and window_stop_ns")
     cg.set_defaults(run=command_cg)
 
     nf = sub.add_parser("nf", help="worst noise figure from a wrdata file of inoise_spectrum")
@@ -299,6 +303,7 @@ def main(argv=None):
     p1db.add_argument("--f-if", type=float, default=500e6)
     p1db.add_argument("--start", type=float, required=True)
     p1db.add_argument("--stop", type=float, required=True)
+    p1db.add_argument("--runs", required=True, help="the deck's print of power_count")
     p1db.set_defaults(run=command_p1db)
 
     sp = sub.add_parser("sparams", help="S11, K and delta from Touchstone files by scikit-rf")

@@ -49,8 +49,9 @@ def test_conversion_gain_sign_and_factor_two(tmp_path):
 def test_cg_command_reads_a_file(tmp_path, capsys, monkeypatch):
     t = uneven_time(20e-9, 8000)
     write_wrdata(tmp_path / "if.dat", t, 1e-2 * np.sin(2 * np.pi * 500e6 * t), 5e-3 * np.sin(2 * np.pi * 4e9 * t))
+    (tmp_path / "window.txt").write_text("window_start_ns = 10\nwindow_stop_ns = 20\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["cg", "if.dat", "--start", "10e-9", "--stop", "20e-9"]) == 0
+    assert measure.main(["cg", "if.dat", "--window", "window.txt"]) == 0
     name, value = capsys.readouterr().out.split("=")
     assert name.strip() == "cg_db"
     assert float(value) == pytest.approx(6.021, abs=0.01)
@@ -91,8 +92,19 @@ def test_wrong_column_count(tmp_path):
 
 
 def test_cg_command_fails_on_missing_file(tmp_path, monkeypatch):
+    (tmp_path / "window.txt").write_text("window_start_ns = 0\nwindow_stop_ns = 10\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["cg", "none.dat", "--start", "0", "--stop", "10e-9"]) == 1
+    assert measure.main(["cg", "none.dat", "--window", "window.txt"]) == 1
+
+
+@pytest.mark.parametrize("text", ["window_start_ns = 10\n", "window_start_ns = 10\nwindow_stop_ns 20\n", None])
+def test_cg_command_needs_its_window(tmp_path, monkeypatch, text):
+    t = uneven_time(20e-9, 8000)
+    write_wrdata(tmp_path / "if.dat", t, 1e-2 * np.sin(2 * np.pi * 500e6 * t), 5e-3 * np.sin(2 * np.pi * 4e9 * t))
+    if text is not None:
+        (tmp_path / "window.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["cg", "if.dat", "--window", "window.txt"]) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -235,8 +247,9 @@ def test_p1db_command_from_files(tmp_path, capsys, monkeypatch):
         emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
         gain = 10.0 / (1 + (emf / 0.1) ** 2)
         write_wrdata(tmp_path / f"compression_{power}", t, gain * emf * np.sin(2 * np.pi * 500e6 * t))
+    (tmp_path / "runs.txt").write_text("power_count = 8\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["p1db", "compression_*", "--start", "10e-9", "--stop", "20e-9"]) == 0
+    assert measure.main(["p1db", "compression_*", "--start", "10e-9", "--stop", "20e-9", "--runs", "runs.txt"]) == 0
     name, value = capsys.readouterr().out.split("=")
     # the gain falls 1 dB where 1 + (emf / 0.1)^2 = 10^(1/20)
     emf_1db = 0.1 * math.sqrt(10 ** (1 / 20) - 1)
@@ -244,5 +257,17 @@ def test_p1db_command_from_files(tmp_path, capsys, monkeypatch):
 
 
 def test_p1db_command_needs_files(tmp_path, monkeypatch):
+    (tmp_path / "runs.txt").write_text("power_count = 8\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["p1db", "compression_*", "--start", "10e-9", "--stop", "20e-9"]) == 1
+    assert measure.main(["p1db", "compression_*", "--start", "10e-9", "--stop", "20e-9", "--runs", "runs.txt"]) == 1
+
+
+def test_p1db_command_needs_every_power(tmp_path, monkeypatch):
+    t = uneven_time(20e-9, 6000)
+    for power in (-40, -34, -28, -24, -20, -16, -13):
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+        gain = 10.0 / (1 + (emf / 0.1) ** 2)
+        write_wrdata(tmp_path / f"compression_{power}", t, gain * emf * np.sin(2 * np.pi * 500e6 * t))
+    (tmp_path / "runs.txt").write_text("power_count = 8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["p1db", "compression_*", "--start", "10e-9", "--stop", "20e-9", "--runs", "runs.txt"]) == 1
