@@ -5,7 +5,7 @@ TOLUMA design notes
 1. Design failures
 ==================
 
-Each failure met while building the first release is listed with its cause and the fix taken. Figures are from the schematic at the corner named.
+Each failure met while building the first and second releases is listed with its cause and the fix taken. Figures are from the schematic at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +56,21 @@ Each failure met while building the first release is listed with its cause and t
    * - gm_cal
      - The first decision came 40 ns after rep_en rose, before the replica tail had settled (finding R13).
      - 12 cycles of wait after rep_en or swap changes, 3 after each code step.
+   * - lna
+     - A bias mirror MB of one 4 um finger at Vds = Vgs, against M1 at 1.0 to 1.4 V, carried 6 to 8 % sigma of M1's current and a DIBL ratio error of 8 to 33 % that the calibration cannot see (findings R16 and R31).
+     - MB of eight M1 fingers (1:10) with its drain held at M1's drain level.
+   * - lna
+     - An nfet follower that lifted MB's drain above its gate needed 0.7 V with body effect, so the DAC's LNA mirror went into triode at 1.62 V (MB drain at 1.57 V, ss_cold).
+     - Replaced, see the next row.
+   * - lna
+     - A fixed lift (a code-independent current through a resistor) could not follow M1's drain with supply and code: the LNA's bias error reached 21 % at ff_cold, code 4.
+     - A small sense amplifier compares a third of MB's drain with a third of M1's (RC-filtered) and drives MB's gate, so MB's drain follows M1's. A 0.5 uA pull-up on its output leaves the zero state. Bias error 1.4 to 2.0 % at the five corners without mismatch.
+   * - startup bench
+     - A forced on-state from .ic with uic fell back to zero when the start-up device was removed, so it could not serve as the reference.
+     - The on-state reference is an operating point led by .nodeset, and only the zero-state run uses .ic with uic.
+   * - compression bench
+     - The file that carries the power count matched the pattern of the power files.
+     - The count goes in power_count.txt.
 
 2. Bench traps
 ==============
