@@ -43,6 +43,26 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch
 	@test -s $@
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
 
+# ------------------------------------------------------------------ layout
+.PHONY: layout layout-png
+
+LAYOUT    := $(BUILD)/layout
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
+
+layout: $(LAYOUT)/lna_core.gds
+
+$(LAYOUT)/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > $(LAYOUT)/lna_core.log 2>&1 < /dev/null
+	@tail -1 $(LAYOUT)/lna_core.log
+	@test -s $@
+
+layout-png: doc/plots/lna_core_layout.png
+
+doc/plots/lna_core_layout.png: $(LAYOUT)/lna_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # ------------------------------------------------------------------ logic
 rtl: $(RTLDIR)/gm_cal.vvp
 
