@@ -12,7 +12,7 @@ set devices {
     MBN         nfet     8    0.15   2   1   xlna_bleed   xlna_vb        vss          vss
     MBD         pfet    16    0.15   4   1   xlna_bleed   xlna_bleed     vdd          vdd
     MBL         pfet   480    0.15 120   6   out          xlna_bleed     vbleed       vbleed
-    MK          nfet     6    2      6   2   xlna_pt      itrim          vss          vss
+    MK          nfet     6    2      6   6   xlna_pt      itrim          vss          vss
     MA1         pfet     4    1      1   1   xlna_amp_mirror xlna_drain_sense xlna_amp_tail xlna_amp_tail
     MA2         pfet     4    1      1   1   xlna_vb      xlna_out_sense xlna_amp_tail xlna_amp_tail
     MN1         nfet     2    1      1   1   xlna_amp_mirror xlna_amp_mirror vss        vss
@@ -34,9 +34,8 @@ set devices {
     CB          mim    30    30      1       xlna_vb      vss
     CO          mim    20    20      1       xlna_out_sense vss
 
-    MI          nfet    40    2     40   2   itrim        itrim          vss          vss
-    MC          nfet    52    2     52   2   xdac_nbase   itrim          vss          vss
-    DAC_dummy   nfet     2    2      2   2   vss          vss            vss          vss
+    MI          nfet    40    2     40  40   itrim        itrim          vss          vss
+    MC          nfet    52    2     52  52   xdac_nbase   itrim          vss          vss
     MSC         nfet     4    0.15   1   1   xdac_pbias   vdd            xdac_nbase   vss
     MPD         pfet    60    0.5    6   1   xdac_pbias   xdac_pbias     vdd          vdd
     MPL         pfet   440    0.5   48   4   i_lna        xdac_pbias     vdd          vdd
@@ -78,10 +77,10 @@ set devices {
     RES_dummy   res     5.73  9.27   2       vss          vss
 }
 
-# DAC bit slices: mirror fingers of 1/2 (fingers, units), switch and code inverter
-foreach {bit fingers units} {code0 6 2 code1 12 2 code2 24 2 code3 48 2 half 3 1} {
+# DAC bit slices: mirror fingers of 1/2, switch and code inverter
+foreach {bit fingers} {code0 6 code1 12 code2 24 code3 48 half 3} {
     append devices "
-    MC_$bit     nfet  $fingers    2  $fingers $units   xdac_n_$bit   itrim          vss          vss
+    MC_$bit     nfet  $fingers    2  $fingers $fingers   xdac_n_$bit   itrim          vss          vss
     MS_$bit     nfet     4    0.15   1   1   xdac_pbias    xdac_on_$bit   xdac_n_$bit  vss
     MNA_$bit    nfet     0.5  0.15   1   1   xdac_off_$bit $bit           vss          vss
     MPA_$bit    pfet     1    0.15   1   1   xdac_off_$bit $bit           vdd          vdd
@@ -120,14 +119,16 @@ foreach {name out nGate pGate source nW pW pnf} {
 set lna_row {M1_dummy M1 M1 MB M1 M1 MB M1 M1 MB M1 M1 MB M1_dummy}
 set pair_row {PAIR_dummy MRP MRN MRP MRN MRP MRN MRP MRN MRP MRN PAIR_dummy}
 set resistor_row {RES_dummy RRP RRN RRP RRN RRP RRN RD1 RD2 RSG1 RSG2 RSK1 RSK2 RSK3 RSK4 RES_dummy}
-set dac_row {DAC_dummy MC_code3 MC_code2 MI MC_code1 MC MC_code0 MK MC_half
-             MK MC_code0 MC MC_code1 MI MC_code2 MC_code3 DAC_dummy}
+# The DAC mirror is one common-centroid array of single-finger units, in
+# dac_rows rows inside a ring of dummies.
+set dac_array {MI MC MK MC_code0 MC_code1 MC_code2 MC_code3 MC_half}
+set dac_rows  9
 
-set row1 [concat $lna_row RL RL RL RL RL RF [lrepeat 6 MBL] MBD MBN RB \
-    RD1.lna RD2.lna RD3.lna RO1 RO2 RO3 MN1 MN2 $pair_row [lrepeat 17 MT] MTD MD \
+set row1 [concat $lna_row $pair_row RL RL RL RL RL RF [lrepeat 6 MBL] MBD MBN RB \
+    RD1.lna RD2.lna RD3.lna RO1 RO2 RO3 MN1 MN2 [lrepeat 17 MT] MTD MD \
     $resistor_row RG MG MSI MSB MSK MSF MSBS MSKS MSFS]
 set row2 [concat CIN CIN CF CF CF CF CF CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
-    $dac_row MSC MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
+    DAC_ARRAY MSC MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
     MNA_code0 MNB_code0 MNA_code1 MNB_code1 MNA_code2 MNB_code2 MNA_code3 MNB_code3 MNA_half MNB_half \
     MNA_rep_en MNA_rep_en.r MNB_rep_en.r MNA_swap.r MNB_swap.r \
     MNGT0 MNGB0 MNGT1 MNGB1 MNRT0 MNRB0 MNRT1 MNRB1 \
@@ -323,6 +324,130 @@ proc draw_mim {key inst row x0 yref} {
     return [expr {$x2 + 1.1}]
 }
 
+# ---------------------------------------------------------------- DAC array
+# Units are dealt out in point-symmetric pairs from the center, each pair to the
+# member with the smallest share so far, so every member's centroid is the
+# array's center. Each array row has a small channel below it, and risers on
+# the left join the channels and run down into the main channel.
+proc dac_assign {rows} {
+    set total 0
+    foreach name $::dac_array {
+        set count($name) [lindex $::spec($name) 3]
+        set given($name) 0
+        incr total $count($name)
+    }
+    set odd [lmap name $::dac_array { expr {$count($name) % 2 ? $name : [continue]} }]
+    if {[llength $odd] > 1} { error "DAC array: only one member may have an odd unit count ($odd)" }
+    set columns [expr {($total + $rows - 1) / $rows}]
+    if {$columns % 2 == 0} { incr columns }
+    set ci [expr {($rows - 1) / 2}]
+    set cj [expr {($columns - 1) / 2}]
+    set pairs {}
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $columns} {incr j} {
+            set key [expr {$i * $columns + $j}]
+            set mirror [expr {($rows - 1 - $i) * $columns + ($columns - 1 - $j)}]
+            if {$key >= $mirror} { continue }
+            lappend pairs [list [expr {hypot(($i - $ci) * 2.0, $j - $cj)}] $key $mirror]
+        }
+    }
+    set cells [lrepeat [expr {$rows * $columns}] dummy]
+    if {[llength $odd]} {
+        lset cells [expr {$ci * $columns + $cj}] $odd
+        incr given($odd)
+    }
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair distance key mirror
+        set best ""
+        foreach name $::dac_array {
+            if {$count($name) - $given($name) < 2} { continue }
+            set share [expr {double($given($name)) / $count($name)}]
+            if {$best eq "" || $share < $best_share} { set best $name; set best_share $share }
+        }
+        if {$best eq ""} { break }
+        lset cells $key $best
+        lset cells $mirror $best
+        incr given($best) 2
+    }
+    foreach name $::dac_array {
+        if {$given($name) != $count($name)} { error "DAC array: $name got $given($name) of $count($name) units" }
+    }
+    for {set i [expr {$rows - 1}]} {$i >= 0} {incr i -1} {
+        set line [lmap member [lrange $cells [expr {$i * $columns}] [expr {($i + 1) * $columns - 1}]] {
+            expr {$member eq "dummy" ? "." : [lsearch $::dac_array $member]}
+        }]
+        puts "DAC array row $i: [join $line {}]"
+    }
+    return [list $columns $cells]
+}
+
+proc draw_dac_array {x0} {
+    set rows $::dac_rows
+    lassign [dac_assign $rows] columns cells
+    set name0 [lindex $::dac_array 0]
+    lassign $::spec($name0) type w l nf
+    set ::spec(dac.dummy) [list nfet [expr {double($w) / $nf}] $l 1 1 vss vss vss vss]
+    set nets {vss}
+    foreach name $::dac_array {
+        lassign $::spec($name) type w l nf units drain gate source body
+        set ::spec(dac.$name) [list $type [expr {double($w) / $nf}] $l 1 1 $drain $gate $source $body]
+        foreach net [list $drain $gate $source $body] { if {$net ni $nets} { lappend nets $net } }
+    }
+    set riser_x {}
+    foreach net $nets { lappend riser_x [expr {$x0 + 0.6 + 0.9 * [llength $riser_x]}] }
+    set left [expr {[lindex $riser_x end] + 0.8}]
+
+    set saved $::lanes
+    set y 0.5
+    set index 0
+    for {set i -1} {$i <= $rows} {incr i} {
+        set keys {}
+        for {set j -1} {$j <= $columns} {incr j} {
+            set key dac.dummy
+            if {$i >= 0 && $i < $rows && $j >= 0 && $j < $columns} {
+                set member [lindex $cells [expr {$i * $columns + $j}]]
+                if {$member ne "dummy"} { set key dac.$member }
+            }
+            lappend keys $key
+        }
+        set track_nets [lsort -unique [concat {*}[lmap key $keys { lrange $::spec($key) 5 8 }]]]
+        set base [expr {$y + [llength $track_nets] * 0.9 + 0.5}]
+
+        set ::lanes {}
+        set x $left
+        foreach key $keys { set x [draw_mos $key dac_[incr index] 2 $x $base] }
+        set units $::lanes
+
+        # channel below the units: one track a net, joined to its riser
+        set top $base
+        foreach net $track_nets {
+            set ty [expr {$y + 0.45 + 0.9 * [lsearch $track_nets $net]}]
+            set rx [lindex $riser_x [lsearch $nets $net]]
+            set reach $rx
+            foreach entry $units {
+                lassign $entry ux uy unet
+                set top [expr {max($top, $uy)}]
+                if {$unet ne $net} { continue }
+                rect m3 [expr {$ux - 0.2}] [expr {$uy + 0.2}] [expr {$ux + 0.2}] [expr {$ty - 0.2}]
+                via2 $ux $ty
+                set reach [expr {max($reach, $ux)}]
+            }
+            rect m2 [expr {$rx - 0.3}] [expr {$ty - 0.2}] [expr {$reach + 0.3}] [expr {$ty + 0.2}]
+            via2 $rx $ty
+            lappend low($net) $ty
+        }
+        set y [expr {$top + 0.9}]
+    }
+    set ::lanes $saved
+    foreach net $nets {
+        set rx [lindex $riser_x [lsearch $nets $net]]
+        set ys [lsort -real $low($net)]
+        rect m3 [expr {$rx - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$rx + 0.2}] [expr {[lindex $ys end] + 0.2}]
+        lane_to 2 $rx [lindex $ys 0] $net
+    }
+    return $x
+}
+
 # ---------------------------------------------------------------- rows
 proc draw_row {row names yref} {
     set x 0.0
@@ -331,13 +456,15 @@ proc draw_row {row names yref} {
         set n [expr {[info exists used($name)] ? $used($name) : 0}]
         set used($name) [expr {$n + 1}]
         set inst "[string map {. _} $name]_$n"
-        switch [lindex $::spec($name) 0] {
+        switch [expr {$name eq "DAC_ARRAY" ? "array" : [lindex $::spec($name) 0]}] {
             nfet - pfet { set x [draw_mos $name $inst $row $x $yref] }
             res         { set x [draw_res $name $inst $row $x $yref] }
             mim         { set x [draw_mim $name $inst $row $x $yref] }
+            array       { set x [draw_dac_array $x] }
         }
     }
     foreach name [array names used] {
+        if {$name eq "DAC_ARRAY"} { continue }
         set want [lindex $::spec($name) [expr {[lindex $::spec($name) 0] in {nfet pfet} ? 4 : 3}]]
         if {$used($name) != $want} { error "$name: $used($name) units placed, $want in the table" }
     }
@@ -345,7 +472,7 @@ proc draw_row {row names yref} {
 }
 
 # ---------------------------------------------------------------- placement
-foreach name [concat $row1 $row2] { set placed($name) 1 }
+foreach name [concat $row1 $row2 $dac_array] { set placed($name) 1 }
 foreach name $order {
     if {![info exists placed($name)]} { error "$name is in the table but in no row" }
 }
