@@ -127,7 +127,7 @@ set dac_rows  9
 set row1 [concat $lna_row $pair_row RL RL RL RL RL RF [lrepeat 6 MBL] MBD MBN RB \
     RD1.lna RD2.lna RD3.lna RO1 RO2 RO3 MN1 MN2 [lrepeat 17 MT] MTD MD \
     $resistor_row RG MG MSI MSB MSK MSF MSBS MSKS MSFS]
-set row2 [concat CIN CIN CF CF CF CF CF CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
+set row2 [concat CIN CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
     DAC_ARRAY MSC MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
     MNA_code0 MNB_code0 MNA_code1 MNB_code1 MNA_code2 MNB_code2 MNA_code3 MNB_code3 MNA_half MNB_half \
     MNA_rep_en MNA_rep_en.r MNB_rep_en.r MNA_swap.r MNB_swap.r \
@@ -307,17 +307,31 @@ proc draw_res {key inst row x0 yref} {
 }
 
 # ---------------------------------------------------------------- MIM unit
-# Row 2 only: both plates leave from the bottom edge, the top plate through m4.
+# Row 2 only: the units of one capacitor stand in one array with their plates
+# joined, and both plates leave from the bottom edge, the top plate through m4.
 proc draw_mim {key inst row x0 yref} {
     lassign $::spec($key) type w l count top bottom
     lassign [place sky130_fd_pr__cap_mim_m3_1 $inst [expr {$x0 + 1.5}] $yref bottom \
-        [list w $w l $l]] xc yc x1 y1 x2 y2
-    set tx [expr {$x1 + 4.0}]
+        [list w $w l $l nx $count ny 1]] xc yc x1 y1 x2 y2
+    set pitch [expr {($x2 - $x1 + 1.2) / $count}]
     set ty [expr {$y1 - 2.0}]
-    rect m4 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] [expr {$y1 + 3.0}]
+
+    # top plates: a stub from each down to an m4 bus below the array
+    for {set k 0} {$k < $count} {incr k} {
+        set stub [expr {$x1 + $k * $pitch + 4.0}]
+        rect m4 [expr {$stub - 0.5}] $ty [expr {$stub + 0.5}] [expr {$y1 + 3.0}]
+    }
+    rect m4 [expr {$x1 + 3.5}] [expr {$ty - 0.5}] [expr {$stub + 0.5}] [expr {$ty + 0.5}]
+    set tx [expr {$x1 + 4.0}]
     via3 $tx $ty
     centered m3 $tx $ty 0.40 0.50
     lane_to $row $tx $ty $top
+
+    # bottom plates: m3 across the gaps, one stub out
+    for {set k 1} {$k < $count} {incr k} {
+        set gap [expr {$x1 + $k * $pitch}]
+        rect m3 [expr {$gap - 1.3}] [expr {$y1 + 2.0}] [expr {$gap + 0.1}] [expr {$y1 + $l - 2.0}]
+    }
     set bx [expr {$x1 + 8.0}]
     rect m3 [expr {$bx - 0.5}] [expr {$y1 - 1.0}] [expr {$bx + 0.5}] [expr {$y1 + 1.0}]
     lane_to $row $bx [expr {$y1 - 1.0}] $bottom
@@ -465,7 +479,7 @@ proc draw_row {row names yref} {
     }
     foreach name [array names used] {
         if {$name eq "DAC_ARRAY"} { continue }
-        set want [lindex $::spec($name) [expr {[lindex $::spec($name) 0] in {nfet pfet} ? 4 : 3}]]
+        set want [switch [lindex $::spec($name) 0] { nfet - pfet { lindex $::spec($name) 4 } res { lindex $::spec($name) 3 } mim { expr 1 } }]
         if {$used($name) != $want} { error "$name: $used($name) units placed, $want in the table" }
     }
     return $x
