@@ -50,6 +50,9 @@ LAYOUT    := $(BUILD)/layout
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python
 
+# sign-off reads the drawn core's GDS, so every build draws it
+all: layout
+
 layout: $(LAYOUT)/lna_core.gds
 
 $(LAYOUT)/lna_core.gds: layout/lna_core.tcl

@@ -5,6 +5,7 @@
 # ---------------------------------------------------------------- devices
 # MOS: name type W L nf units drain gate source body (W and nf are totals)
 # resistors: name res width L count end_a end_b; MIM: name mim W L count top bottom
+# Names taken twice in the schematics get .lna or .r (replica) here.
 set devices {
     M1          nfet   320    0.15  80   8   out          xlna_gate      vss          vss
     MB          nfet    32    0.15   8   4   i_lna        xlna_vb        vsb          vss
@@ -138,7 +139,7 @@ set row2 [concat CIN CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
     MSR MSG MPOFF MPD MPL MPL MPL MPL MPR MPG MPS MPSG]
 
 # ---------------------------------------------------------------- channel
-# m2 tracks, one a net, in this order from the bottom; widths in um
+# m2 track widths in um: wide nets get a track each, the others share packed tracks
 set track_width {vss 3.0 vdd 3.0 out 2.0 ld 2.0 rf_g 2.0 xlna_gate 2.0 vbleed 2.0 i_lna 1.0}
 set track_default 0.4
 set track_space   0.5
