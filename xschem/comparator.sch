@@ -14,16 +14,16 @@ T {drives tail and precharge gates} 340 -340 0 0 0.2 0.2 {}
 T {drives tail and precharge gates} 340 -190 0 0 0.2 0.2 {}
 T {StrongARM} 700 -470 0 0 0.3 0.3 {}
 T {precharge} 740 -340 0 0 0.2 0.2 {}
-T {latch pull-up} 1040 -340 0 0 0.2 0.2 {}
-T {latch pull-up} 1340 -340 0 0 0.2 0.2 {}
+T {latch pull-up, area for matching at ff_hot} 1040 -340 0 0 0.2 0.2 {}
+T {latch pull-up, area for matching at ff_hot} 1340 -340 0 0 0.2 0.2 {}
 T {precharge} 1640 -340 0 0 0.2 0.2 {}
-T {latch pull-down} 1040 -190 0 0 0.2 0.2 {}
-T {latch pull-down} 1340 -190 0 0 0.2 0.2 {}
+T {latch pull-down, area for matching} 1040 -190 0 0 0.2 0.2 {}
+T {latch pull-down, area for matching} 1340 -190 0 0 0.2 0.2 {}
 T {precharge} 740 -40 0 0 0.2 0.2 {}
 T {precharge} 1640 -40 0 0 0.2 0.2 {}
-T {input pair, long L for matching} 740 160 0 0 0.2 0.2 {}
-T {input pair, long L for matching} 1640 160 0 0 0.2 0.2 {}
-T {tail, fast enough for 1 mV in 2 ns} 1190 310 0 0 0.2 0.2 {}
+T {input pair, area for a 0.5 mV sigma, wide for gm/Id} 740 160 0 0 0.2 0.2 {}
+T {input pair, area for a 0.5 mV sigma, wide for gm/Id} 1640 160 0 0 0.2 0.2 {}
+T {tail, long L slows the common-mode fall so the latch resolves first} 1190 310 0 0 0.2 0.2 {}
 T {Output buffers} 700 330 0 0 0.3 0.3 {}
 T {Two inverters a side keep the load on xa and xb the same whatever the latch holds.} 700 360 0 0 0.2 0.2 {}
 T {minimum load on the StrongARM} 2040 460 0 0 0.2 0.2 {}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 720 -380 3 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 680 -350 0 0 {name=l18 lab=ck}
 C {devices/lab_pin.sym} 720 -320 1 0 {name=l19 lab=xa}
 C {devices/lab_pin.sym} 720 -350 2 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -350 0 0 {name=MPA L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -350 0 0 {name=MPA L=0.3 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1020 -380 3 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=l22 lab=xb}
 C {devices/lab_pin.sym} 1020 -320 1 0 {name=l23 lab=xa}
 C {devices/lab_pin.sym} 1020 -350 2 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -350 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -350 0 0 {name=MPB L=0.3 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 1620 -380 3 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1580 -350 0 0 {name=l30 lab=ck}
 C {devices/lab_pin.sym} 1620 -320 1 0 {name=l31 lab=xb}
 C {devices/lab_pin.sym} 1620 -350 2 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MLA L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MLA L=0.3 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1020 -230 3 0 {name=l33 lab=xa}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l34 lab=xb}
 C {devices/lab_pin.sym} 1020 -170 1 0 {name=l35 lab=da}
 C {devices/lab_pin.sym} 1020 -200 2 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MLB L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MLB L=0.3 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1620 -80 3 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1580 -50 0 0 {name=l46 lab=ck}
 C {devices/lab_pin.sym} 1620 -20 1 0 {name=l47 lab=db}
 C {devices/lab_pin.sym} 1620 -50 2 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=MIP L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=MIP L=0.5 W=96 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 720 120 3 0 {name=l49 lab=da}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l50 lab=sum_p}
 C {devices/lab_pin.sym} 720 180 1 0 {name=l51 lab=tail}
 C {devices/lab_pin.sym} 720 150 2 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MIN L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MIN L=0.5 W=96 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1620 120 3 0 {name=l61 lab=db}
 C {devices/lab_pin.sym} 1580 150 0 0 {name=l62 lab=sum_n}
 C {devices/lab_pin.sym} 1620 180 1 0 {name=l63 lab=tail}
 C {devices/lab_pin.sym} 1620 150 2 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 300 0 0 {name=MT L=0.15 W=4 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1150 300 0 0 {name=MT L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

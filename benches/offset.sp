@@ -1,0 +1,107 @@
+* TOLUMA comparator and replica pair offset at the replica gate
+* ------------------------------------------------------------------------------
+* offset.sp  -  offset of the gm.R decision, referred to the replica gate
+* ------------------------------------------------------------------------------
+* The replica runs at code 8 in both swap states. A bench source in series with
+* the comparator's ref_n input is bisected to the trip point in each state. The
+* swap reverses the signal and kdV but not the offsets, so half the sum of the
+* two trip points is the offset alone, which gm.R refers to the replica gate.
+.include $ROOT/benches/control_lines.inc
+.include $ROOT/benches/core_bias.inc
+
+xcmp     rep_p rep_n ref_p cmp_ref_n cmp_clk dec vdd 0 comparator
+vtrip    cmp_ref_n ref_n    0
+
+.control
+set num_threads=1
+setplot const
+let trip_straight = 0
+let trip_swapped = 0
+let out_straight = 0
+let out_swapped = 0
+let gate_straight = 0
+let gate_swapped = 0
+let railed = 0
+
+* ---------------------------------------------------------------- code 8, replica on
+op
+let supply = v(vdd)
+set supply_text = "$&supply"
+setplot const
+destroy all
+alter vrep_en dc = $supply_text
+alter vcode3 dc = $supply_text
+
+let pass = 0
+while pass < 2
+  let level = pass * $supply_text
+  alter vswap dc = $&level
+  alter vtrip dc = 0
+
+  * replica outputs and gate drive in this state
+  op
+  let out_now = v(rep_p) - v(rep_n)
+  let gate_now = v(xcore.xrep.gp) - v(xcore.xrep.gn)
+  let start_now = v(ref_p) - v(ref_n) - out_now
+  set out_text = "$&out_now"
+  set gate_text = "$&gate_now"
+  set start_text = "$&start_now"
+  setplot const
+  destroy all
+  if pass = 0
+    let out_straight = $out_text
+    let gate_straight = $gate_text
+  else
+    let out_swapped = $out_text
+    let gate_swapped = $gate_text
+  end
+
+  * ---------------------------------------------------------------- trip search
+  * 128 mV wide in 14 steps (8 uV), around the trip that the operating point gives
+  let low = $start_text - 0.064
+  let high = $start_text + 0.064
+  let step = 0
+  while step < 14
+    let middle = (low + high) / 2
+    alter vtrip dc = $&middle
+    tran 20p 19.5n
+    let dec_end = v(dec)[length(v(dec)) - 1]
+    set decision = 0
+    if dec_end > $supply_text / 2
+      set decision = 1
+    end
+    setplot const
+    destroy all
+    if $decision = 1
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let trip = (low + high) / 2
+  if abs(trip - $start_text) > 0.0635
+    let railed = 1
+  end
+  if pass = 0
+    let trip_straight = trip
+  else
+    let trip_swapped = trip
+  end
+  let pass = pass + 1
+end
+
+* ---------------------------------------------------------------- figures
+let gmr = (out_straight - out_swapped) / (gate_straight - gate_swapped)
+let offset = -1000 * (trip_straight + trip_swapped) / (2 * gmr)
+
+* a trip outside the search window gives an offset that no row can pass
+if railed > 0
+  let offset = 1000
+end
+alter vrep_en dc = 0
+alter vswap dc = 0
+echo "offset_mv = $&offset"
+echo "offset_gmr = $&gmr"
+.endc
+.end
