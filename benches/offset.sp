@@ -1,6 +1,6 @@
-* TOLUMA comparator and replica pair offset at the replica gate
+* TOLUMA offset of the gm.R decision, referred to the replica gate
 * ------------------------------------------------------------------------------
-* offset.sp  -  offset of the gm.R decision, referred to the replica gate
+* offset.sp  -  comparator and replica pair offset at the replica gate
 * ------------------------------------------------------------------------------
 * The replica runs at code 8 in both swap states. A bench source in series with
 * the comparator's ref_n input is bisected to the trip point in each state. The

@@ -80,12 +80,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=Cin_n model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 100 370 0 1 {name=l25 lab=lo_in_n}
 C {devices/lab_pin.sym} 100 430 0 1 {name=l26 lab=gate_n}
 T {1 pF, small loss into the pair} 60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 150 0 0 {name=Rin_p W=1 L=1.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 150 0 0 {name=Rin_p W=1.41 L=3.135 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 120 0 1 {name=l27 lab=gate_p}
 C {devices/lab_pin.sym} 800 180 0 1 {name=l28 lab=vcm}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l29 lab=vss}
 T {1 kohm, 1.2 ns settling with Cin} 760 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=Rin_n W=1 L=1.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=Rin_n W=1.41 L=3.135 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l30 lab=gate_n}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l31 lab=vcm}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l32 lab=vss}

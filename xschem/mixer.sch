@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} 1100 30 0 1 {name=l10 lab=vss}
 T {first IF pole near 1.1 GHz} 1060 50 0 0 0.2 0.2 {}
 T {The second pole cuts the LO feedthrough
 below the follower slew limit into the IF load.} 1300 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=Rfilt_p W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=Rfilt_p W=1.41 L=3.12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l11 lab=load_p}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l12 lab=out_p}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l13 lab=vss}
 T {1 kohm, isolates the second pole} 1260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=Rfilt_n W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=Rfilt_n W=1.41 L=3.12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l14 lab=load_n}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l15 lab=out_n}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l16 lab=vss}
@@ -53,7 +53,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=Cfilt_n model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1900 -30 0 1 {name=l19 lab=out_n}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l20 lab=vss}
 T {second IF pole near 1.1 GHz} 1860 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Msw_p L=0.15 W=60 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Msw_p L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 320 220 0 1 {name=l21 lab=load_p}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l22 lab=lo_p}
 C {devices/lab_pin.sym} 320 280 0 1 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l24 lab=vss}
-T {60 um keeps the gm drain up at the LO crossing} 260 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=Msw_n L=0.15 W=60 nf=12 mult=1
+T {120 um, low Vgs keeps the gm drain up at the LO crossing} 260 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=Msw_n L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -72,8 +72,8 @@ C {devices/lab_pin.sym} 620 220 0 1 {name=l25 lab=load_n}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l26 lab=lo_n}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l28 lab=vss}
-T {60 um keeps the gm drain up at the LO crossing} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=Mgm L=0.15 W=100 nf=20 mult=1
+T {120 um, low Vgs keeps the gm drain up at the LO crossing} 560 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=Mgm L=0.15 W=200 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 470 470 0 1 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 430 500 0 0 {name=l30 lab=gate}
 C {devices/lab_pin.sym} 470 530 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 470 500 0 1 {name=l32 lab=vss}
-T {35 uA/um, gm/Id near 8, about 28 mS} 410 550 0 0 0.2 0.2 {}
+T {16 uA/um, gm/Id near 10, 0.2 V above Vdsat at ss_hot} 410 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 470 0 0 {name=Cin model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 440 0 1 {name=l33 lab=rf}
 C {devices/lab_pin.sym} 150 500 0 1 {name=l34 lab=gate}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 150 670 0 1 {name=l35 lab=ibias}
 C {devices/lab_pin.sym} 150 730 0 1 {name=l36 lab=gate}
 C {devices/lab_pin.sym} 130 700 0 0 {name=l37 lab=vss}
 T {20 kohm, isolates the bias diode} 110 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 800 0 0 {name=Mdiode L=0.15 W=1.43 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 450 800 0 0 {name=Mdiode L=0.15 W=2.86 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 470 770 0 1 {name=l38 lab=ibias}
 C {devices/lab_pin.sym} 430 800 0 0 {name=l39 lab=ibias}
 C {devices/lab_pin.sym} 470 830 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 470 800 0 1 {name=l41 lab=vss}
-T {70x mirror reference at the gm density} 410 850 0 0 0.2 0.2 {}
+T {70x mirror reference at the gm density, 1.43 um fingers} 410 850 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 300 0 0 {name=Cw_rf m=1 value=10f}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l42 lab=rf}
 C {devices/lab_pin.sym} 900 330 0 1 {name=l43 lab=vss}
