@@ -15,8 +15,8 @@ vsense_mb    vsb    0        0
 rload    ld_feed  ld       3
 rrf      rf_g     0        50
 
-* the references of the mixer, IF buffer and LO buffer end in bench diodes
-.include $ROOT/benches/ref_diode.inc
-xdmix    imix     ref_diode
-xdif     iif      ref_diode
-xdlo     ilo      ref_diode
+* the references of the mixer, IF buffer and LO buffer end in copies of their diodes
+.include $ROOT/benches/receivers.inc
+xdmix    imix     mixer_receiver
+xdif     iif      if_receiver
+xdlo     ilo      lo_receiver

@@ -13,12 +13,12 @@ esupply vdd 0 ramp 0 {vdd}
 * ---------------------------------------------------------------- receiver diodes
 vtrim    i_trim   trim_load 0
 vlo      i_lo     lo_load   0
-.include $ROOT/benches/ref_diode.inc
-xdtrim   trim_load ref_diode
-xdlo     lo_load   ref_diode
-xdstring i_string  ref_diode
-xdmix    i_mix     ref_diode
-xdif     i_if      ref_diode
+.include $ROOT/benches/receivers.inc
+xdtrim   trim_load trim_receiver
+xdlo     lo_load   lo_receiver
+xdstring i_string  string_receiver
+xdmix    i_mix     mixer_receiver
+xdif     i_if      if_receiver
 
 * ---------------------------------------------------------------- initial state
 * The nodeset values lead the operating point at full supply into the on-state
