@@ -57,6 +57,7 @@ layout: $(LAYOUT)/lna_core.gds
 
 $(LAYOUT)/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p $(LAYOUT)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > $(LAYOUT)/lna_core.log 2>&1 < /dev/null
 	@tail -1 $(LAYOUT)/lna_core.log
 	@test -s $@
