@@ -4,7 +4,7 @@
 vdd      vdd      0        {vdd}
 
 xcore    rf_g ld lna_out code0 code1 code2 code3 half rep_en swap itrim istring
-+        rep_p rep_n ref_p ref_n vbleed vsb vdd 0 lna_core
++        rep_p rep_n ref_p ref_n lna_gate rep_gp rep_gn vbleed vsb vdd 0 lna_core
 xbias    itrim istring imix iif ilo vdd 0 bias_gen
 
 * LNA drain on its load resistor and inductor, RF input idle; M1's current is

@@ -78,8 +78,8 @@ rswap    swap_o    swap    50
 set num_threads=1
 save v(if_p) v(if_n) v(rf_in) v(vdd) i(vdd) v(done) v(sat) v(cmp_clk) v(dec)
 +    v(code0) v(code1) v(code2) v(code3) v(half) v(xdut.lna_out) v(xdut.xchain.lo_p)
-+    v(xdut.xchain.xcore.xlna.gate) v(xdut.xchain.rep_p) v(xdut.xchain.rep_n)
-+    v(xdut.xchain.xcore.xrep.gp) v(xdut.xchain.xcore.xrep.gn)
++    v(xdut.xchain.lna_gate) v(xdut.xchain.rep_p) v(xdut.xchain.rep_n)
++    v(xdut.xchain.rep_gp) v(xdut.xchain.rep_gn)
 tran 5p $&t_stop 0 100p
 
 * calibration result
@@ -105,7 +105,7 @@ let settle_ns = (t_rf - t_done) * 1e9
 
 * replica gm.R at the held word, from a line through the eight decisions
 let gmr_now = (v(xdut.xchain.rep_p) - v(xdut.xchain.rep_n))
-+    / (v(xdut.xchain.xcore.xrep.gp) - v(xdut.xchain.xcore.xrep.gn))
++    / (v(xdut.xchain.rep_gp) - v(xdut.xchain.rep_gn))
 let fit_n = 0
 let fit_x = 0
 let fit_y = 0
@@ -145,8 +145,8 @@ meas tran drain_max max v(xdut.lna_out) from = $&t_rx to = $&t_stop
 meas tran drain_min min v(xdut.lna_out) from = $&t_rx to = $&t_stop
 meas tran lo_max max v(xdut.xchain.lo_p) from = $&t_rx to = $&t_stop
 meas tran lo_min min v(xdut.xchain.lo_p) from = $&t_rx to = $&t_stop
-meas tran vg_done find v(xdut.xchain.xcore.xlna.gate) at = $&t_done
-meas tran vg_rf   find v(xdut.xchain.xcore.xlna.gate) at = $&t_rf
+meas tran vg_done find v(xdut.xchain.lna_gate) at = $&t_done
+meas tran vg_rf   find v(xdut.xchain.lna_gate) at = $&t_rf
 
 let power_cal_mw = p_cal * 1e3
 let power_rx_mw = p_rx * 1e3

@@ -34,13 +34,13 @@ while gmr_pass < 2
     set lna_ratio = "$&lna_ratio"
   end
   let out_plus = v(rep_p) - v(rep_n)
-  let gate_plus = v(xcore.xrep.gp) - v(xcore.xrep.gn)
+  let gate_plus = v(rep_gp) - v(rep_gn)
   set out_plus = "$&out_plus"
   set gate_plus = "$&gate_plus"
   alter vswap dc = $&search_vdd
   op
   let out_minus = v(rep_p) - v(rep_n)
-  let gate_minus = v(xcore.xrep.gp) - v(xcore.xrep.gn)
+  let gate_minus = v(rep_gp) - v(rep_gn)
   let gmr = ($out_plus - out_minus) / ($gate_plus - gate_minus)
   set gmr_text = "$&gmr"
   setplot const

@@ -11,7 +11,7 @@ vhigh    high     0        {vdd}
 
 * ---------------------------------------------------------------- code 0
 xcore0   rf0 ld0 out0 low low low low low low low trim0 string0
-+        rp0 rn0 fp0 fn0 bl0 sb0 vdd 0 lna_core
++        rp0 rn0 fp0 fn0 gt0 gp0 gn0 bl0 sb0 vdd 0 lna_core
 itrim0   vdd      trim0    53u
 istring0 vdd      string0  53u
 vld0     vdd      feed0    0
@@ -22,7 +22,7 @@ rrf0     rf0      0        50
 
 * ---------------------------------------------------------------- code 8
 xcore8   rf8 ld8 out8 low low low high low low low trim8 string8
-+        rp8 rn8 fp8 fn8 bl8 sb8 vdd 0 lna_core
++        rp8 rn8 fp8 fn8 gt8 gp8 gn8 bl8 sb8 vdd 0 lna_core
 itrim8   vdd      trim8    53u
 istring8 vdd      string8  53u
 vld8     vdd      feed8    0
@@ -33,7 +33,7 @@ rrf8     rf8      0        50
 
 * ---------------------------------------------------------------- code 15
 xcore15  rf15 ld15 out15 high high high high low low low trim15 string15
-+        rp15 rn15 fp15 fn15 bl15 sb15 vdd 0 lna_core
++        rp15 rn15 fp15 fn15 gt15 gp15 gn15 bl15 sb15 vdd 0 lna_core
 itrim15  vdd      trim15   53u
 istring15 vdd     string15 53u
 vld15    vdd      feed15   0

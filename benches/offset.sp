@@ -41,7 +41,7 @@ while pass < 2
   * replica outputs and gate drive in this state
   op
   let out_now = v(rep_p) - v(rep_n)
-  let gate_now = v(xcore.xrep.gp) - v(xcore.xrep.gn)
+  let gate_now = v(rep_gp) - v(rep_gn)
   let start_now = v(ref_p) - v(ref_n) - out_now
   set out_text = "$&out_now"
   set gate_text = "$&gate_now"

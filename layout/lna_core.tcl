@@ -7,7 +7,7 @@
 # resistors: name res width L count end_a end_b; MIM: name mim W L count top bottom
 # Names taken twice in the schematics get .lna or .r (replica) here.
 set devices {
-    M1          nfet   320    0.15  80   8   out          xlna_gate      vss          vss
+    M1          nfet   320    0.15  80   8   out          gate      vss          vss
     MB          nfet    32    0.15   8   4   i_lna        xlna_vb        vsb          vss
     M1_dummy    nfet     8    0.15   2   2   vss          vss            vss          vss
     MBN         nfet     8    0.15   2   1   xlna_bleed   xlna_vb        vss          vss
@@ -23,15 +23,15 @@ set devices {
     MPU         pfet     1    8      1   1   xlna_vb      xlna_pt        vdd          vdd
     RL          res     5.73  9.27   5       out          ld
     RF          res     5.73  7.0    1       xlna_fb      out
-    RB          res     0.35  4      1       xlna_gate    xlna_vb
+    RB          res     0.35  4      1       gate    xlna_vb
     RD1.lna     res     0.35 55      1       i_lna        xlna_drain_1
     RD2.lna     res     0.35 55      1       xlna_drain_1 xlna_drain_sense
     RD3.lna     res     0.35 55      1       xlna_drain_sense vss
     RO1         res     0.35 55      1       out          xlna_out_1
     RO2         res     0.35 55      1       xlna_out_1   xlna_out_sense
     RO3         res     0.35 55      1       xlna_out_sense vss
-    CF          mim    30    30      6       xlna_gate    xlna_fb
-    CIN         mim    30    25      2       rf_g         xlna_gate
+    CF          mim    30    30      6       gate    xlna_fb
+    CIN         mim    30    25      2       rf_g         gate
     CB          mim    30    30      1       xlna_vb      vss
     CO          mim    20    20      1       xlna_out_sense vss
 
@@ -47,8 +47,8 @@ set devices {
     MNA_rep_en  nfet     0.5  0.15   1   1   xdac_rep_en_n rep_en        vss          vss
     MPA_rep_en  pfet     1    0.15   1   1   xdac_rep_en_n rep_en        vdd          vdd
 
-    MRP         nfet    40    0.15  10   5   rep_p        xrep_gn        xrep_tail    vss
-    MRN         nfet    40    0.15  10   5   rep_n        xrep_gp        xrep_tail    vss
+    MRP         nfet    40    0.15  10   5   rep_p        rep_gn        xrep_tail    vss
+    MRN         nfet    40    0.15  10   5   rep_n        rep_gp        xrep_tail    vss
     PAIR_dummy  nfet     8    0.15   2   2   vss          vss            vss          vss
     MT          nfet  1700    1    170  17   xrep_tail    i_tail         vss          vss
     MTD         nfet    80    1      8   1   i_tail       i_tail         vss          vss
@@ -100,10 +100,10 @@ foreach {stage input} {rep_en rep_en swap swap} {
     MPB_$stage.r pfet    1    0.15   1   1   xrep_$second  xrep_$first    vdd          vdd"
 }
 foreach {name out nGate pGate source nW pW pnf} {
-    GT0 xrep_gp straight crossed i_gate       1 2 1
-    GB0 xrep_gn straight crossed xrep_gbot    1 2 1
-    GT1 xrep_gn crossed  straight i_gate      1 2 1
-    GB1 xrep_gp crossed  straight xrep_gbot   1 2 1
+    GT0 rep_gp straight crossed i_gate       1 2 1
+    GB0 rep_gn straight crossed xrep_gbot    1 2 1
+    GT1 rep_gn crossed  straight i_gate      1 2 1
+    GB1 rep_gp crossed  straight xrep_gbot   1 2 1
     RT0 ref_p   straight crossed xrep_dummy   4 8 2
     RB0 ref_n   straight crossed xrep_ref_bot 4 8 2
     RT1 ref_n   crossed  straight xrep_dummy  4 8 2
@@ -140,7 +140,7 @@ set row2 [concat CIN CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
 
 # ---------------------------------------------------------------- channel
 # m2 track widths in um: wide nets get a track each, the others share packed tracks
-set track_width {vss 3.0 vdd 3.0 out 2.0 ld 2.0 rf_g 2.0 xlna_gate 2.0 vbleed 2.0 i_lna 1.0}
+set track_width {vss 3.0 vdd 3.0 out 2.0 ld 2.0 rf_g 2.0 gate 2.0 vbleed 2.0 i_lna 1.0}
 set track_default 0.4
 set track_space   0.5
 set lane          0.4

@@ -21,7 +21,7 @@ rld     ld_series ld         {2 * 3.14159265 * f_q * ld_value / q_inductor}
 
 * LNA with trim DAC and replica
 xcore   rf_g ld lna_out code0 code1 code2 code3 half rep_en swap itrim istring
-+       rep_p rep_n ref_p ref_n vdd vss vdd vss lna_core
++       rep_p rep_n ref_p ref_n lna_gate rep_gp rep_gn vdd vss vdd vss lna_core
 xcmp    rep_p rep_n ref_p ref_n cmp_clk dec vdd vss comparator
 
 * mixer, IF followers and LO buffer

@@ -8,6 +8,7 @@ T {lna.sch  common-source LNA with bleed} 40 -120 0 0 0.5 0.5 {}
 C {devices/ipin.sym} 40 0 0 0 {name=p1 lab=rf_g}
 C {devices/iopin.sym} 40 30 0 0 {name=p2 lab=ld}
 C {devices/opin.sym} 40 60 0 0 {name=p3 lab=out}
+C {devices/opin.sym} 40 270 0 0 {name=p10 lab=gate}
 C {devices/ipin.sym} 40 90 0 0 {name=p4 lab=ibias}
 C {devices/iopin.sym} 40 120 0 0 {name=p5 lab=vbleed}
 C {devices/iopin.sym} 40 150 0 0 {name=p6 lab=vsb}

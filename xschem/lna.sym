@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -80 -70 80 -70 {}
-L 4 80 -70 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -70 {}
+L 4 80 -70 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -70 {}
 T {@symname} -60 -95 0 0 0.3 0.3 {}
-T {@name} -60 125 0 0 0.2 0.2 {}
+T {@name} -60 145 0 0 0.2 0.2 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=rf_g dir=in}
 L 4 -100 -50 -80 -50 {}
 T {rf_g} -75 -56 0 0 0.15 0.15 {}
@@ -34,9 +34,12 @@ T {vsb} -75 44 0 0 0.15 0.15 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=iref dir=in}
 L 4 -100 70 -80 70 {}
 T {iref} -75 64 0 0 0.15 0.15 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=vdd dir=inout}
+B 5 -102.5 87.5 -97.5 92.5 {name=gate dir=out}
 L 4 -100 90 -80 90 {}
-T {vdd} -75 84 0 0 0.15 0.15 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=vss dir=inout}
+T {gate} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=vdd dir=inout}
 L 4 -100 110 -80 110 {}
-T {vss} -75 104 0 0 0.15 0.15 {}
+T {vdd} -75 104 0 0 0.15 0.15 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=vss dir=inout}
+L 4 -100 130 -80 130 {}
+T {vss} -75 124 0 0 0.15 0.15 {}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -80 -190 80 -190 {}
-L 4 80 -190 80 220 {}
-L 4 80 220 -80 220 {}
-L 4 -80 220 -80 -190 {}
+L 4 80 -190 80 280 {}
+L 4 80 280 -80 280 {}
+L 4 -80 280 -80 -190 {}
 T {@symname} -60 -215 0 0 0.3 0.3 {}
-T {@name} -60 225 0 0 0.2 0.2 {}
+T {@name} -60 285 0 0 0.2 0.2 {}
 B 5 -102.5 -172.5 -97.5 -167.5 {name=rf_g dir=in}
 L 4 -100 -170 -80 -170 {}
 T {rf_g} -75 -176 0 0 0.15 0.15 {}
@@ -61,15 +61,24 @@ T {ref_p} -75 104 0 0 0.15 0.15 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=ref_n dir=out}
 L 4 -100 130 -80 130 {}
 T {ref_n} -75 124 0 0 0.15 0.15 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=vbleed dir=inout}
+B 5 -102.5 147.5 -97.5 152.5 {name=gate dir=out}
 L 4 -100 150 -80 150 {}
-T {vbleed} -75 144 0 0 0.15 0.15 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=vsb dir=inout}
+T {gate} -75 144 0 0 0.15 0.15 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=rep_gp dir=out}
 L 4 -100 170 -80 170 {}
-T {vsb} -75 164 0 0 0.15 0.15 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=vdd dir=inout}
+T {rep_gp} -75 164 0 0 0.15 0.15 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=rep_gn dir=out}
 L 4 -100 190 -80 190 {}
-T {vdd} -75 184 0 0 0.15 0.15 {}
-B 5 -102.5 207.5 -97.5 212.5 {name=vss dir=inout}
+T {rep_gn} -75 184 0 0 0.15 0.15 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=vbleed dir=inout}
 L 4 -100 210 -80 210 {}
-T {vss} -75 204 0 0 0.15 0.15 {}
+T {vbleed} -75 204 0 0 0.15 0.15 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=vsb dir=inout}
+L 4 -100 230 -80 230 {}
+T {vsb} -75 224 0 0 0.15 0.15 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=vdd dir=inout}
+L 4 -100 250 -80 250 {}
+T {vdd} -75 244 0 0 0.15 0.15 {}
+B 5 -102.5 267.5 -97.5 272.5 {name=vss dir=inout}
+L 4 -100 270 -80 270 {}
+T {vss} -75 264 0 0 0.15 0.15 {}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -80 -120 80 -120 {}
-L 4 80 -120 80 110 {}
-L 4 80 110 -80 110 {}
-L 4 -80 110 -80 -120 {}
+L 4 80 -120 80 150 {}
+L 4 80 150 -80 150 {}
+L 4 -80 150 -80 -120 {}
 T {@symname} -60 -145 0 0 0.3 0.3 {}
-T {@name} -60 115 0 0 0.2 0.2 {}
+T {@name} -60 155 0 0 0.2 0.2 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=rep_en dir=in}
 L 4 -100 -100 -80 -100 {}
 T {rep_en} -75 -106 0 0 0.15 0.15 {}
@@ -40,9 +40,15 @@ T {ref_p} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=ref_n dir=out}
 L 4 -100 60 -80 60 {}
 T {ref_n} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vdd dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=gp dir=out}
 L 4 -100 80 -80 80 {}
-T {vdd} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vss dir=inout}
+T {gp} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=gn dir=out}
 L 4 -100 100 -80 100 {}
-T {vss} -75 94 0 0 0.15 0.15 {}
+T {gn} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vdd dir=inout}
+L 4 -100 120 -80 120 {}
+T {vdd} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vss dir=inout}
+L 4 -100 140 -80 140 {}
+T {vss} -75 134 0 0 0.15 0.15 {}

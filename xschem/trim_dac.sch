@@ -358,23 +358,3 @@ C {devices/lab_pin.sym} 280 1600 0 0 {name=l162 sig_type=std_logic lab=rep_en}
 C {devices/lab_pin.sym} 320 1630 0 1 {name=l163 sig_type=std_logic lab=rep_en_n}
 C {devices/lab_pin.sym} 320 1600 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {Estimated wire loads} 0 1500 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1600 0 0 {name=Cw_itrim m=1 value=10f}
-C {devices/lab_pin.sym} 0 1570 3 0 {name=lw0a lab=itrim}
-C {devices/lab_pin.sym} 0 1630 1 0 {name=lw0b lab=vss}
-T {estimated wire load} 20 1640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 150 1600 0 0 {name=Cw_pbias m=1 value=30f}
-C {devices/lab_pin.sym} 150 1570 3 0 {name=lw1a lab=pbias}
-C {devices/lab_pin.sym} 150 1630 1 0 {name=lw1b lab=vss}
-T {estimated wire load} 170 1640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 300 1600 0 0 {name=Cw_i_lna m=1 value=20f}
-C {devices/lab_pin.sym} 300 1570 3 0 {name=lw2a lab=i_lna}
-C {devices/lab_pin.sym} 300 1630 1 0 {name=lw2b lab=vss}
-T {estimated wire load} 320 1640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 450 1600 0 0 {name=Cw_i_tail m=1 value=20f}
-C {devices/lab_pin.sym} 450 1570 3 0 {name=lw3a lab=i_tail}
-C {devices/lab_pin.sym} 450 1630 1 0 {name=lw3b lab=vss}
-T {estimated wire load} 470 1640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 1600 0 0 {name=Cw_i_gate m=1 value=10f}
-C {devices/lab_pin.sym} 600 1570 3 0 {name=lw4a lab=i_gate}
-C {devices/lab_pin.sym} 600 1630 1 0 {name=lw4b lab=vss}
-T {estimated wire load} 620 1640 0 0 0.15 0.15 {}
