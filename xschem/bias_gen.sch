@@ -8,7 +8,7 @@ T {------------------------------------------------------------
 bias_gen.sch  -  constant-gm beta-multiplier bias with start-up
 ------------------------------------------------------------} -400 -520 0 0 0.3 0.3 {}
 T {Core} 0 -470 0 0 0.3 0.3 {}
-T {long mirror at 0.8 uA/um, low Vsg at ss_cold} 40 -340 0 0 0.2 0.2 {}
+T {low-Vt and long: Vsg leaves room for MN4 at 1.62 V, L = 4 for the ratio against vdd} 40 -340 0 0 0.2 0.2 {}
 T {matches M3} 340 -340 0 0 0.2 0.2 {}
 T {transconductor, 31 uA/um in 4 um fingers like LNA M1,
 16 um for 3 mV sigma(Vt)} 40 -140 0 0 0.2 0.2 {}
@@ -17,9 +17,9 @@ T {Transconductor copies} 1200 -470 0 0 0.3 0.3 {}
 T {M2 is eight copies of M1 rather than one wide device. Without ngbehavior=hs,
 ngspice bins a multi-finger device by its total width, so only identical devices
 are sure to share a bin.
-M1 sits at Vds = Vgs and M2 at pb, which falls with vdd and temperature, so DIBL
-pulls the core current low at ss_cold. K = 8 puts 125 mV across R_B, which keeps
-that pull and the M1/M2 offset small against it.} 1200 -420 0 0 0.2 0.2 {}
+MN4 holds the drains of M2 at nc less one low-Vt Vgs, so M2's Vds no longer
+follows vdd. Uncascoded, DIBL in M2 moved the core current by 36 % from 1.62 to
+1.98 V at sf, -40 C.} 1200 -420 0 0 0.2 0.2 {}
 T {copy 2 of 8} 1240 -140 0 0 0.2 0.2 {}
 T {copy 3 of 8} 1440 -140 0 0 0.2 0.2 {}
 T {copy 4 of 8} 1640 -140 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ T {copy 5 of 8} 1840 -140 0 0 0.2 0.2 {}
 T {copy 6 of 8} 2040 -140 0 0 0.2 0.2 {}
 T {copy 7 of 8} 2240 -140 0 0 0.2 0.2 {}
 T {copy 8 of 8} 2440 -140 0 0 0.2 0.2 {}
-T {R_B = 16 units in parallel, 247 ohm, 0.5 mA at tt} 350 10 0 0 0.2 0.2 {}
+T {R_B = 16 units in parallel at a drawable width, 247 ohm} 350 10 0 0 0.2 0.2 {}
 T {Start-up} 600 -470 0 0 0.3 0.3 {}
 T {weak pull-up, under 1 uA} 640 -340 0 0 0.2 0.2 {}
 T {holds st low once nb is up} 640 -140 0 0 0.2 0.2 {}
@@ -55,20 +55,20 @@ C {devices/opin.sym} -300 -280 0 0 {name=p4 lab=i_if}
 C {devices/opin.sym} -300 -240 0 0 {name=p5 lab=i_lo}
 C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 -160 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=M3 L=1 W=640 nf=80 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -350 0 0 {name=M3 L=4 W=2560 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -380 3 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l2 lab=pb}
-C {devices/lab_pin.sym} 20 -320 1 0 {name=l3 lab=nb}
+C {devices/lab_pin.sym} 20 -320 1 0 {name=l3 lab=nc}
 C {devices/lab_pin.sym} 20 -350 2 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=M4 L=1 W=640 nf=80 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -350 0 0 {name=M4 L=4 W=2560 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -380 3 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -350 0 0 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 320 -320 1 0 {name=l7 lab=pb}
@@ -87,7 +87,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -180 3 0 {name=l13 lab=pb}
+C {devices/lab_pin.sym} 320 -180 3 0 {name=l13 lab=n2d}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} 320 -120 1 0 {name=l15 lab=ns}
 C {devices/lab_pin.sym} 320 -150 2 0 {name=l16 lab=vss}
@@ -96,7 +96,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -180 3 0 {name=l66 lab=pb}
+C {devices/lab_pin.sym} 1220 -180 3 0 {name=l66 lab=n2d}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l67 lab=nb}
 C {devices/lab_pin.sym} 1220 -120 1 0 {name=l68 lab=ns}
 C {devices/lab_pin.sym} 1220 -150 2 0 {name=l69 lab=vss}
@@ -105,7 +105,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -180 3 0 {name=l70 lab=pb}
+C {devices/lab_pin.sym} 1420 -180 3 0 {name=l70 lab=n2d}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l71 lab=nb}
 C {devices/lab_pin.sym} 1420 -120 1 0 {name=l72 lab=ns}
 C {devices/lab_pin.sym} 1420 -150 2 0 {name=l73 lab=vss}
@@ -114,7 +114,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -180 3 0 {name=l74 lab=pb}
+C {devices/lab_pin.sym} 1620 -180 3 0 {name=l74 lab=n2d}
 C {devices/lab_pin.sym} 1580 -150 0 0 {name=l75 lab=nb}
 C {devices/lab_pin.sym} 1620 -120 1 0 {name=l76 lab=ns}
 C {devices/lab_pin.sym} 1620 -150 2 0 {name=l77 lab=vss}
@@ -123,7 +123,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -180 3 0 {name=l200 lab=pb}
+C {devices/lab_pin.sym} 1820 -180 3 0 {name=l200 lab=n2d}
 C {devices/lab_pin.sym} 1780 -150 0 0 {name=l201 lab=nb}
 C {devices/lab_pin.sym} 1820 -120 1 0 {name=l202 lab=ns}
 C {devices/lab_pin.sym} 1820 -150 2 0 {name=l203 lab=vss}
@@ -132,7 +132,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -180 3 0 {name=l204 lab=pb}
+C {devices/lab_pin.sym} 2020 -180 3 0 {name=l204 lab=n2d}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l205 lab=nb}
 C {devices/lab_pin.sym} 2020 -120 1 0 {name=l206 lab=ns}
 C {devices/lab_pin.sym} 2020 -150 2 0 {name=l207 lab=vss}
@@ -141,7 +141,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -180 3 0 {name=l208 lab=pb}
+C {devices/lab_pin.sym} 2220 -180 3 0 {name=l208 lab=n2d}
 C {devices/lab_pin.sym} 2180 -150 0 0 {name=l209 lab=nb}
 C {devices/lab_pin.sym} 2220 -120 1 0 {name=l210 lab=ns}
 C {devices/lab_pin.sym} 2220 -150 2 0 {name=l211 lab=vss}
@@ -150,11 +150,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -180 3 0 {name=l212 lab=pb}
+C {devices/lab_pin.sym} 2420 -180 3 0 {name=l212 lab=n2d}
 C {devices/lab_pin.sym} 2380 -150 0 0 {name=l213 lab=nb}
 C {devices/lab_pin.sym} 2420 -120 1 0 {name=l214 lab=ns}
 C {devices/lab_pin.sym} 2420 -150 2 0 {name=l215 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RB W=1 L=11.0 model=res_high_po spiceprefix=X mult=16}
+C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RB W=1.41 L=15.97 model=res_high_po spiceprefix=X mult=16}
 C {devices/lab_pin.sym} 320 -30 3 0 {name=l17 lab=ns}
 C {devices/lab_pin.sym} 320 30 1 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l19 lab=vss}
@@ -185,47 +185,47 @@ C {devices/lab_pin.sym} 920 -180 3 0 {name=l28 lab=pb}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l29 lab=st}
 C {devices/lab_pin.sym} 920 -120 1 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 920 -150 2 0 {name=l31 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MO1 L=1 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MO1 L=4 W=256 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 3 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l33 lab=pb}
 C {devices/lab_pin.sym} 20 280 1 0 {name=l34 lab=i_trim}
 C {devices/lab_pin.sym} 20 250 2 0 {name=l35 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MO2 L=1 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MO2 L=4 W=256 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 3 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l37 lab=pb}
 C {devices/lab_pin.sym} 320 280 1 0 {name=l38 lab=i_string}
 C {devices/lab_pin.sym} 320 250 2 0 {name=l39 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MO3 L=1 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=MO3 L=4 W=256 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 3 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l41 lab=pb}
 C {devices/lab_pin.sym} 620 280 1 0 {name=l42 lab=i_mix}
 C {devices/lab_pin.sym} 620 250 2 0 {name=l43 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MO4 L=1 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 250 0 0 {name=MO4 L=4 W=256 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 3 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 920 280 1 0 {name=l46 lab=i_if}
 C {devices/lab_pin.sym} 920 250 2 0 {name=l47 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MO5 L=1 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MO5 L=4 W=256 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 3 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l49 lab=pb}
 C {devices/lab_pin.sym} 1220 280 1 0 {name=l50 lab=i_lo}
@@ -251,3 +251,24 @@ C {devices/lab_pin.sym} 750 530 1 0 {name=l63 lab=vss}
 C {devices/capa.sym} 900 500 0 0 {name=Cw_i_lo m=1 value=20f}
 C {devices/lab_pin.sym} 900 470 3 0 {name=l64 lab=i_lo}
 C {devices/lab_pin.sym} 900 530 1 0 {name=l65 lab=vss}
+T {Cascode} 0 -800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -650 0 0 {name=MN3 L=0.5 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -680 3 0 {name=l216 lab=nc}
+C {devices/lab_pin.sym} -20 -650 0 0 {name=l217 lab=nc}
+C {devices/lab_pin.sym} 20 -620 1 0 {name=l218 lab=nb}
+C {devices/lab_pin.sym} 20 -650 2 0 {name=l219 lab=vss}
+T {native diode, lifts nc a little above nb} 40 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -650 0 0 {name=MN4 L=0.5 W=160 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -680 3 0 {name=l220 lab=pb}
+C {devices/lab_pin.sym} 280 -650 0 0 {name=l221 lab=nc}
+C {devices/lab_pin.sym} 320 -620 1 0 {name=l222 lab=n2d}
+C {devices/lab_pin.sym} 320 -650 2 0 {name=l223 lab=vss}
+T {M2 cascode, wide for a low Vgs} 340 -640 0 0 0.2 0.2 {}

@@ -403,27 +403,3 @@ C {devices/lab_pin.sym} 960 1870 0 1 {name=l190 sig_type=std_logic lab=ref_bot}
 C {devices/lab_pin.sym} 920 1900 0 0 {name=l191 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 960 1930 0 1 {name=l192 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 960 1900 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 1260 1900 0 0 {name=Cw_rep_p m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1260 1870 0 1 {name=l194 sig_type=std_logic lab=rep_p}
-C {devices/lab_pin.sym} 1260 1930 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {estimated wire load} 1200 1945 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1580 1900 0 0 {name=Cw_rep_n m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1580 1870 0 1 {name=l196 sig_type=std_logic lab=rep_n}
-C {devices/lab_pin.sym} 1580 1930 0 1 {name=l197 sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 1945 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 1900 0 0 {name=Cw_ref_p m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1900 1870 0 1 {name=l198 sig_type=std_logic lab=ref_p}
-C {devices/lab_pin.sym} 1900 1930 0 1 {name=l199 sig_type=std_logic lab=vss}
-T {estimated wire load} 1840 1945 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2220 1900 0 0 {name=Cw_ref_n m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2220 1870 0 1 {name=l200 sig_type=std_logic lab=ref_n}
-C {devices/lab_pin.sym} 2220 1930 0 1 {name=l201 sig_type=std_logic lab=vss}
-T {estimated wire load} 2160 1945 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2540 1900 0 0 {name=Cw_gp m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2540 1870 0 1 {name=l202 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 2540 1930 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {estimated wire load} 2480 1945 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 2200 0 0 {name=Cw_gn m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 300 2170 0 1 {name=l204 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 300 2230 0 1 {name=l205 sig_type=std_logic lab=vss}
-T {estimated wire load} 240 2245 0 0 0.2 0.2 {}

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {40 units, 1.25 uA each} 240 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MC L=2 W=1 nf=1 mult=52
+C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MC L=2 W=1 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 640 70 0 1 {name=l5 sig_type=std_logic lab=nbase}
 C {devices/lab_pin.sym} 600 100 0 0 {name=l6 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 640 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {0.52 base, always on} 560 145 0 0 0.2 0.2 {}
+T {0.20 base, always on} 560 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MSC L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 920 100 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 130 0 1 {name=l11 sig_type=std_logic lab=nbase}
 C {devices/lab_pin.sym} 960 100 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {matches switch drop} 880 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 100 0 0 {name=MC_code0 L=2 W=1 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8.sym} 1260 100 0 0 {name=MC_code0 L=2 W=1 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 1280 70 0 1 {name=l13 sig_type=std_logic lab=n_code0}
 C {devices/lab_pin.sym} 1240 100 0 0 {name=l14 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {6 units} 1200 145 0 0 0.2 0.2 {}
+T {10 units} 1200 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 100 0 0 {name=MS_code0 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l34 sig_type=std_logic lab=off_code0}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l35 sig_type=std_logic lab=on_code0}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MC_code1 L=2 W=1 nf=1 mult=12
+C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MC_code1 L=2 W=1 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 640 370 0 1 {name=l37 sig_type=std_logic lab=n_code1}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l38 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {12 units} 560 445 0 0 0.2 0.2 {}
+T {20 units} 560 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 400 0 0 {name=MS_code1 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 2240 370 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2200 400 0 0 {name=l58 sig_type=std_logic lab=off_code1}
 C {devices/lab_pin.sym} 2240 430 0 1 {name=l59 sig_type=std_logic lab=on_code1}
 C {devices/lab_pin.sym} 2240 400 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=MC_code2 L=2 W=1 nf=1 mult=24
+C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=MC_code2 L=2 W=1 nf=1 mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 2560 370 0 1 {name=l61 sig_type=std_logic lab=n_code2}
 C {devices/lab_pin.sym} 2520 400 0 0 {name=l62 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 2560 430 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2560 400 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {24 units} 2480 445 0 0 0.2 0.2 {}
+T {40 units} 2480 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MS_code2 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1600 670 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 700 0 0 {name=l82 sig_type=std_logic lab=off_code2}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l83 sig_type=std_logic lab=on_code2}
 C {devices/lab_pin.sym} 1600 700 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MC_code3 L=2 W=1 nf=1 mult=48
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MC_code3 L=2 W=1 nf=1 mult=80
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 1920 670 0 1 {name=l85 sig_type=std_logic lab=n_code3}
 C {devices/lab_pin.sym} 1880 700 0 0 {name=l86 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 700 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {48 units} 1840 745 0 0 0.2 0.2 {}
+T {80 units} 1840 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 700 0 0 {name=MS_code3 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 960 970 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l106 sig_type=std_logic lab=off_code3}
 C {devices/lab_pin.sym} 960 1030 0 1 {name=l107 sig_type=std_logic lab=on_code3}
 C {devices/lab_pin.sym} 960 1000 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1000 0 0 {name=MC_half L=2 W=1 nf=1 mult=3
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1000 0 0 {name=MC_half L=2 W=1 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 1280 970 0 1 {name=l109 sig_type=std_logic lab=n_half}
 C {devices/lab_pin.sym} 1240 1000 0 0 {name=l110 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 1280 1030 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1000 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {3 units} 1200 1045 0 0 0.2 0.2 {}
+T {5 units} 1200 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 1000 0 0 {name=MS_half L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 320 1270 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l130 sig_type=std_logic lab=off_half}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l131 sig_type=std_logic lab=on_half}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MPD L=0.5 W=60 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MPD L=2 W=240 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -297,8 +297,8 @@ C {devices/lab_pin.sym} 640 1270 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 1300 0 0 {name=l134 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1330 0 1 {name=l135 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1300 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {DAC output diode, 125 uA at code 8} 560 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=0.5 W=440 nf=48 mult=1
+T {DAC output diode, L = 2 so the mirrors hold their ratio against vdd} 560 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=2 W=1760 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 920 1300 0 0 {name=l138 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l139 sig_type=std_logic lab=i_lna}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {7.3:1 into MB at 1:10} 880 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPR L=0.5 W=60 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPR L=2 W=240 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 1240 1300 0 0 {name=l142 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1280 1330 0 1 {name=l143 sig_type=std_logic lab=x_tail}
 C {devices/lab_pin.sym} 1280 1300 0 1 {name=l144 sig_type=std_logic lab=vdd}
 T {1:1 to replica tail diode} 1200 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPG L=0.5 W=60 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPG L=2 W=240 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -324,8 +324,8 @@ C {devices/lab_pin.sym} 1600 1270 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 1300 0 0 {name=l146 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1600 1330 0 1 {name=l147 sig_type=std_logic lab=x_gate}
 C {devices/lab_pin.sym} 1600 1300 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {1:1 to replica gate level} 1520 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1300 0 0 {name=MSR L=0.15 W=10 nf=1 mult=1
+T {1:1 to replica gate level, saturated at word 31} 1520 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1300 0 0 {name=MSR L=0.15 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -333,7 +333,7 @@ C {devices/lab_pin.sym} 1920 1270 0 1 {name=l149 sig_type=std_logic lab=x_tail}
 C {devices/lab_pin.sym} 1880 1300 0 0 {name=l150 sig_type=std_logic lab=rep_en_n}
 C {devices/lab_pin.sym} 1920 1330 0 1 {name=l151 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1920 1300 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1300 0 0 {name=MSG L=0.15 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2220 1300 0 0 {name=MSG L=0.15 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -357,24 +357,3 @@ C {devices/lab_pin.sym} 320 1570 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l162 sig_type=std_logic lab=rep_en}
 C {devices/lab_pin.sym} 320 1630 0 1 {name=l163 sig_type=std_logic lab=rep_en_n}
 C {devices/lab_pin.sym} 320 1600 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {Estimated wire loads} 0 1500 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1600 0 0 {name=Cw_itrim m=1 value=10f}
-C {devices/lab_pin.sym} 0 1570 3 0 {name=lw0a lab=itrim}
-C {devices/lab_pin.sym} 0 1630 1 0 {name=lw0b lab=vss}
-T {estimated wire load} 20 1640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 150 1600 0 0 {name=Cw_pbias m=1 value=30f}
-C {devices/lab_pin.sym} 150 1570 3 0 {name=lw1a lab=pbias}
-C {devices/lab_pin.sym} 150 1630 1 0 {name=lw1b lab=vss}
-T {estimated wire load} 170 1640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 300 1600 0 0 {name=Cw_i_lna m=1 value=20f}
-C {devices/lab_pin.sym} 300 1570 3 0 {name=lw2a lab=i_lna}
-C {devices/lab_pin.sym} 300 1630 1 0 {name=lw2b lab=vss}
-T {estimated wire load} 320 1640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 450 1600 0 0 {name=Cw_i_tail m=1 value=20f}
-C {devices/lab_pin.sym} 450 1570 3 0 {name=lw3a lab=i_tail}
-C {devices/lab_pin.sym} 450 1630 1 0 {name=lw3b lab=vss}
-T {estimated wire load} 470 1640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 1600 0 0 {name=Cw_i_gate m=1 value=10f}
-C {devices/lab_pin.sym} 600 1570 3 0 {name=lw4a lab=i_gate}
-C {devices/lab_pin.sym} 600 1630 1 0 {name=lw4b lab=vss}
-T {estimated wire load} 620 1640 0 0 0.15 0.15 {}
