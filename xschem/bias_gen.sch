@@ -8,7 +8,7 @@ T {------------------------------------------------------------
 bias_gen.sch  -  constant-gm beta-multiplier bias with start-up
 ------------------------------------------------------------} -400 -520 0 0 0.3 0.3 {}
 T {Core} 0 -470 0 0 0.3 0.3 {}
-T {low-Vt and long: Vsg leaves room for MN4 at 1.62 V, L = 4 for the ratio against vdd} 40 -340 0 0 0.2 0.2 {}
+T {W/L = 2560 keeps Vsg near Vt, so MN4 has room at 1.62 V} 40 -340 0 0 0.2 0.2 {}
 T {matches M3} 340 -340 0 0 0.2 0.2 {}
 T {transconductor, 31 uA/um in 4 um fingers like LNA M1,
 16 um for 3 mV sigma(Vt)} 40 -140 0 0 0.2 0.2 {}
@@ -17,7 +17,7 @@ T {Transconductor copies} 1200 -470 0 0 0.3 0.3 {}
 T {M2 is eight copies of M1 rather than one wide device. Without ngbehavior=hs,
 ngspice bins a multi-finger device by its total width, so only identical devices
 are sure to share a bin.
-MN4 holds the drains of M2 at nc less one low-Vt Vgs, so M2's Vds no longer
+MN4 holds the drains of M2 at nc less one Vgs, so M2's Vds no longer
 follows vdd. Uncascoded, DIBL in M2 moved the core current by 36 % from 1.62 to
 1.98 V at sf, -40 C.} 1200 -420 0 0 0.2 0.2 {}
 T {copy 2 of 8} 1240 -140 0 0 0.2 0.2 {}
@@ -35,11 +35,11 @@ T {pulls pb down until nb is up} 940 -140 0 0 0.2 0.2 {}
 T {MS3 sinks from pb to vss instead of feeding nb. At ss_cold pb sits
 below nb, so a pb-to-nb path would pull nb down while the start-up is on.} 640 -60 0 0 0.2 0.2 {}
 T {Outputs} 0 130 0 0 0.3 0.3 {}
-T {1/10 of M4, 50 uA} 40 260 0 0 0.2 0.2 {}
-T {1/10 of M4, 50 uA} 340 260 0 0 0.2 0.2 {}
-T {1/10 of M4, 50 uA} 640 260 0 0 0.2 0.2 {}
-T {1/10 of M4, 50 uA} 940 260 0 0 0.2 0.2 {}
-T {1/10 of M4, 50 uA} 1240 260 0 0 0.2 0.2 {}
+T {1/10 of M4, about 40 uA at tt} 40 260 0 0 0.2 0.2 {}
+T {1/10 of M4, about 40 uA at tt} 340 260 0 0 0.2 0.2 {}
+T {1/10 of M4, about 40 uA at tt} 640 260 0 0 0.2 0.2 {}
+T {1/10 of M4, about 40 uA at tt} 940 260 0 0 0.2 0.2 {}
+T {1/10 of M4, about 40 uA at tt} 1240 260 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 400 0 0 0.3 0.3 {}
 T {estimated wire load} 20 540 0 0 0.15 0.15 {}
 T {estimated wire load} 170 540 0 0 0.15 0.15 {}
@@ -55,20 +55,20 @@ C {devices/opin.sym} -300 -280 0 0 {name=p4 lab=i_if}
 C {devices/opin.sym} -300 -240 0 0 {name=p5 lab=i_lo}
 C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 -160 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -350 0 0 {name=M3 L=4 W=2560 nf=80 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=M3 L=2 W=5120 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -380 3 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l2 lab=pb}
 C {devices/lab_pin.sym} 20 -320 1 0 {name=l3 lab=nc}
 C {devices/lab_pin.sym} 20 -350 2 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -350 0 0 {name=M4 L=4 W=2560 nf=80 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=M4 L=2 W=5120 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -380 3 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -350 0 0 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 320 -320 1 0 {name=l7 lab=pb}
@@ -185,47 +185,47 @@ C {devices/lab_pin.sym} 920 -180 3 0 {name=l28 lab=pb}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l29 lab=st}
 C {devices/lab_pin.sym} 920 -120 1 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 920 -150 2 0 {name=l31 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MO1 L=4 W=256 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MO1 L=2 W=512 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 3 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l33 lab=pb}
 C {devices/lab_pin.sym} 20 280 1 0 {name=l34 lab=i_trim}
 C {devices/lab_pin.sym} 20 250 2 0 {name=l35 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MO2 L=4 W=256 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MO2 L=2 W=512 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 3 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l37 lab=pb}
 C {devices/lab_pin.sym} 320 280 1 0 {name=l38 lab=i_string}
 C {devices/lab_pin.sym} 320 250 2 0 {name=l39 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=MO3 L=4 W=256 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MO3 L=2 W=512 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 3 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l41 lab=pb}
 C {devices/lab_pin.sym} 620 280 1 0 {name=l42 lab=i_mix}
 C {devices/lab_pin.sym} 620 250 2 0 {name=l43 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 250 0 0 {name=MO4 L=4 W=256 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MO4 L=2 W=512 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 3 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 920 280 1 0 {name=l46 lab=i_if}
 C {devices/lab_pin.sym} 920 250 2 0 {name=l47 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MO5 L=4 W=256 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MO5 L=2 W=512 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 3 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l49 lab=pb}
 C {devices/lab_pin.sym} 1220 280 1 0 {name=l50 lab=i_lo}
@@ -252,23 +252,24 @@ C {devices/capa.sym} 900 500 0 0 {name=Cw_i_lo m=1 value=20f}
 C {devices/lab_pin.sym} 900 470 3 0 {name=l64 lab=i_lo}
 C {devices/lab_pin.sym} 900 530 1 0 {name=l65 lab=vss}
 T {Cascode} 0 -800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -650 0 0 {name=MN3 L=0.5 W=40 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 20 -650 0 0 {name=RC W=1.41 L=1.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -680 3 0 {name=l216 lab=nc}
-C {devices/lab_pin.sym} -20 -650 0 0 {name=l217 lab=nc}
 C {devices/lab_pin.sym} 20 -620 1 0 {name=l218 lab=nb}
-C {devices/lab_pin.sym} 20 -650 2 0 {name=l219 lab=vss}
-T {native diode, lifts nc a little above nb} 40 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -650 0 0 {name=MN4 L=0.5 W=160 nf=16 mult=1
+C {devices/lab_pin.sym} 0 -650 0 0 {name=l219 lab=vss}
+T {lifts nc above nb by I R_C, about 0.25 V} 40 -640 0 0 0.2 0.2 {}
+T {R_C is the same poly as R_B, so I R_C scales with I R_B and with
+the overdrive of M1 at every corner. That keeps M2 and MN4 both
+in saturation, which a diode of the kit's own Vt cannot do at 1.62 V.} 40 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -650 0 0 {name=MN4 L=0.5 W=1280 nf=128 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
+model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -680 3 0 {name=l220 lab=pb}
 C {devices/lab_pin.sym} 280 -650 0 0 {name=l221 lab=nc}
 C {devices/lab_pin.sym} 320 -620 1 0 {name=l222 lab=n2d}
 C {devices/lab_pin.sym} 320 -650 2 0 {name=l223 lab=vss}
-T {M2 cascode, wide for a low Vgs} 340 -640 0 0 0.2 0.2 {}
+T {M2 cascode, W/L = 2560 for a Vgs below that of M1} 340 -640 0 0 0.2 0.2 {}
+T {MN4 is kept wide so that its Vgs stays below that of M1 down to a few uA.
+With W = 160 the core left M2 in triode at low current, and the operating
+point at ss_cold often failed dynamic gmin stepping.} 700 -760 0 0 0.2 0.2 {}

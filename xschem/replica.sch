@@ -102,13 +102,13 @@ C {sky130_fd_pr/res_high_po.sym} 940 400 0 0 {name=RRP W=5.73 L=9.27 model=res_h
 C {devices/lab_pin.sym} 940 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 430 0 1 {name=l42 sig_type=std_logic lab=rep_p}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {R_rep 200 ohm, gm*R_rep = k at code 8} 880 445 0 0 0.2 0.2 {}
+T {R_rep 200 ohm, gm*R_rep = k once trimmed} 880 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 400 0 0 {name=RRN W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=3}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l45 sig_type=std_logic lab=rep_n}
 C {devices/lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {R_rep 200 ohm, gm*R_rep = k at code 8} 1200 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=MT L=1 W=1700 nf=170 mult=1
+T {R_rep 200 ohm, gm*R_rep = k once trimmed} 1200 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=MT L=1 W=3400 nf=340 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -116,8 +116,8 @@ C {devices/lab_pin.sym} 1600 370 0 1 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1560 400 0 0 {name=l48 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1600 430 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 400 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {21x tail diode, 2.5 mA, wide for low Vdsat} 1520 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MTD L=1 W=80 nf=8 mult=1
+T {21x tail diode, wide for a low Vdsat at the top word} 1520 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MTD L=1 W=160 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -125,12 +125,12 @@ C {devices/lab_pin.sym} 1920 370 0 1 {name=l51 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l52 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {tail diode, 125 uA} 1840 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2220 400 0 0 {name=RG W=1.41 L=10.3 model=res_high_po spiceprefix=X mult=1}
+T {tail diode, 1:21 with MT} 1840 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2220 400 0 0 {name=RG W=1.41 L=1.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2220 370 0 1 {name=l55 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l56 sig_type=std_logic lab=gdiode}
 C {devices/lab_pin.sym} 2200 400 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {fixed drop keeps tail saturated} 2160 445 0 0 0.2 0.2 {}
+T {short, so the level follows Vgs more than the DAC current} 2160 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=MG L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 2560 370 0 1 {name=l58 sig_type=std_logic lab=gdiode}
 C {devices/lab_pin.sym} 2520 400 0 0 {name=l59 sig_type=std_logic lab=gdiode}
 C {devices/lab_pin.sym} 2560 430 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2560 400 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {replica density, 125 uA} 2480 445 0 0 0.2 0.2 {}
+T {replica density} 2480 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MSI L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 2520 700 0 0 {name=l91 sig_type=std_logic lab=pstring}
 C {devices/lab_pin.sym} 2560 730 0 1 {name=l92 sig_type=std_logic lab=pstring}
 C {devices/lab_pin.sym} 2560 700 0 1 {name=l93 sig_type=std_logic lab=vdd}
 T {weak inversion, low Vdsat} 2480 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MPSG L=0.5 W=90 nf=9 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MPSG L=0.5 W=190 nf=19 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 320 970 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l95 sig_type=std_logic lab=pstring}
 C {devices/lab_pin.sym} 320 1030 0 1 {name=l96 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l97 sig_type=std_logic lab=vdd}
-T {1.5x, returns the string current plus a fixed tail lift} 240 1045 0 0 0.2 0.2 {}
+T {3.2x, returns the string current plus a fixed tail lift} 240 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1000 0 0 {name=MPOFF L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -265,7 +265,7 @@ C {sky130_fd_pr/res_high_po.sym} 620 1300 0 0 {name=RD2 W=5.73 L=9.27 model=res_
 C {devices/lab_pin.sym} 620 1270 0 1 {name=l123 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l124 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 600 1300 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MD L=1 W=60 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MD L=1 W=120 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
