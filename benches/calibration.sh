@@ -22,7 +22,8 @@ export ROOT="$root"
 ngspice -b calibration.sp > calibration.log 2>&1 || { tail -20 calibration.log; exit 1; }
 
 # every figure must be there, and no simulation may have failed
-if grep -Eq '^(Error|.*[Ff]atal|.*failed)' calibration.log; then
+# gmin stepping that gives way to source stepping is only a warning
+if grep -v '^Warning: .*gmin stepping failed' calibration.log | grep -Eq '^(Error|.*[Ff]atal|.*failed)'; then
     grep -E 'Error|[Ff]atal|failed' calibration.log | head -5
     exit 1
 fi

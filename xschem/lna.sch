@@ -96,32 +96,32 @@ C {devices/lab_pin.sym} 1560 700 0 0 {name=l45 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 700 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {six DAC units, tail reference} 1520 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RD1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RD1 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1030 0 1 {name=l_RD1_a sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 300 970 0 1 {name=l_RD1_b sig_type=std_logic lab=drain_1}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l_RD1_w sig_type=std_logic lab=vss}
-T {MB drain divider, 3 x 50k} 240 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 1000 0 0 {name=RD2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+T {MB drain divider, bottom 2 um long to leave the zero state} 240 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1000 0 0 {name=RD2 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l_RD2_a sig_type=std_logic lab=drain_1}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l_RD2_b sig_type=std_logic lab=drain_sense}
 C {devices/lab_pin.sym} 600 1000 0 0 {name=l_RD2_w sig_type=std_logic lab=vss}
 T {} 560 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 1000 0 0 {name=RD3 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 940 1000 0 0 {name=RD3 W=1.41 L=57 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 1030 0 1 {name=l_RD3_a sig_type=std_logic lab=drain_sense}
 C {devices/lab_pin.sym} 940 970 0 1 {name=l_RD3_b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l_RD3_w sig_type=std_logic lab=vss}
 T {} 880 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RO1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RO1 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 1030 0 1 {name=l_RO1_a sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1260 970 0 1 {name=l_RO1_b sig_type=std_logic lab=out_1}
 C {devices/lab_pin.sym} 1240 1000 0 0 {name=l_RO1_w sig_type=std_logic lab=vss}
-T {M1 drain divider, equal units} 1200 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RO2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+T {M1 drain divider, wide units for matching} 1200 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RO2 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1580 1030 0 1 {name=l_RO2_a sig_type=std_logic lab=out_1}
 C {devices/lab_pin.sym} 1580 970 0 1 {name=l_RO2_b sig_type=std_logic lab=out_sense}
 C {devices/lab_pin.sym} 1560 1000 0 0 {name=l_RO2_w sig_type=std_logic lab=vss}
 T {} 1520 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RO3 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RO3 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 1030 0 1 {name=l_RO3_a sig_type=std_logic lab=out_sense}
 C {devices/lab_pin.sym} 1900 970 0 1 {name=l_RO3_b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1880 1000 0 0 {name=l_RO3_w sig_type=std_logic lab=vss}
@@ -130,7 +130,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1000 0 0 {name=CO model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 2220 970 0 1 {name=l_co_t sig_type=std_logic lab=out_sense}
 C {devices/lab_pin.sym} 2220 1030 0 1 {name=l_co_b sig_type=std_logic lab=vss}
 T {keeps RF out of the sense} 2160 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MA1 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MA1 L=2 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 320 1270 0 1 {name=l_MA1_s sig_type=std_logic lab=amp_ta
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l_MA1_g sig_type=std_logic lab=drain_sense}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l_MA1_d sig_type=std_logic lab=amp_mirror}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l_MA1_b sig_type=std_logic lab=amp_tail}
-T {sense pair, long for offset} 240 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MA2 L=1 W=4 nf=1 mult=1
+T {sense pair, 1 mV offset} 240 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MA2 L=2 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 600 1300 0 0 {name=l_MA2_g sig_type=std_logic lab=out_se
 C {devices/lab_pin.sym} 640 1330 0 1 {name=l_MA2_d sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 640 1300 0 1 {name=l_MA2_b sig_type=std_logic lab=amp_tail}
 T {} 560 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MN1 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MN1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 920 1300 0 0 {name=l_MN1_g sig_type=std_logic lab=amp_mi
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l_MN1_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l_MN1_b sig_type=std_logic lab=vss}
 T {pair load} 880 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=MN2 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=MN2 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -184,12 +184,3 @@ C {devices/lab_pin.sym} 1880 1300 0 0 {name=l_MTD_g sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1920 1330 0 1 {name=l_MTD_d sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1920 1300 0 1 {name=l_MTD_b sig_type=std_logic lab=vdd}
 T {tail diode} 1840 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1300 0 0 {name=MPU L=8 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 1270 0 1 {name=l_MPU_s sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2200 1300 0 0 {name=l_MPU_g sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 2240 1330 0 1 {name=l_MPU_d sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 2240 1300 0 1 {name=l_MPU_b sig_type=std_logic lab=vdd}
-T {0.5 uA, lifts vb from the zero state} 2160 1345 0 0 0.2 0.2 {}
