@@ -48,7 +48,7 @@ while word < 32
   alter vswap dc = 0
   op
   let out_plus = v(rep_p) - v(rep_n)
-  let gate_plus = v(xcore.xrep.gp) - v(xcore.xrep.gn)
+  let gate_plus = v(rep_gp) - v(rep_gn)
   let supply_current = -i(vdd)
   set out_plus = "$&out_plus"
   set gate_plus = "$&gate_plus"
@@ -103,7 +103,7 @@ while word < 32
   alter vswap dc = $supply_text
   op
   let out_minus = v(rep_p) - v(rep_n)
-  let gate_minus = v(xcore.xrep.gp) - v(xcore.xrep.gn)
+  let gate_minus = v(rep_gp) - v(rep_gn)
   let gmr = ($out_plus - out_minus) / ($gate_plus - gate_minus)
   set gmr_text = "$&gmr"
   setplot const

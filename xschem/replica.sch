@@ -100,16 +100,26 @@ C {devices/lab_pin.sym} 600 400 0 0 {name=l38 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {M1/8 at M1 density, gp drives rep_n} 560 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 400 0 0 {name=RRP W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=3}
-C {devices/lab_pin.sym} 940 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 940 400 0 0 {name=RRP W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
+C {devices/lab_pin.sym} 940 370 0 1 {name=l41 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 940 430 0 1 {name=l42 sig_type=std_logic lab=rep_p}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {R_rep 200 ohm, gm*R_rep = k once trimmed} 880 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 400 0 0 {name=RRN W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=3}
-C {devices/lab_pin.sym} 1260 370 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {R_rep 0.4 RL unit, 240 ohm: gm*R_rep = k leaves} 880 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2230 0 0 {name=RRPT W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
+C {devices/lab_pin.sym} 300 2200 0 1 {name=l41t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 2260 0 1 {name=l42t sig_type=std_logic lab=load_p}
+C {devices/lab_pin.sym} 280 2230 0 0 {name=l43t sig_type=std_logic lab=vss}
+T {room below gm saturation at ff_hot} 240 2275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 400 0 0 {name=RRN W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
+C {devices/lab_pin.sym} 1260 370 0 1 {name=l44 sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l45 sig_type=std_logic lab=rep_n}
 C {devices/lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {R_rep 200 ohm, gm*R_rep = k once trimmed} 1200 445 0 0 0.2 0.2 {}
+T {as RRP} 1200 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 2230 0 0 {name=RRNT W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
+C {devices/lab_pin.sym} 620 2200 0 1 {name=l44t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 2260 0 1 {name=l45t sig_type=std_logic lab=load_n}
+C {devices/lab_pin.sym} 600 2230 0 0 {name=l46t sig_type=std_logic lab=vss}
+T {as RRPT} 560 2275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=MT L=1 W=3400 nf=340 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -267,7 +277,7 @@ C {sky130_fd_pr/res_high_po.sym} 620 1300 0 0 {name=RD2 W=5.73 L=9.27 model=res_
 C {devices/lab_pin.sym} 620 1270 0 1 {name=l123 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l124 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 600 1300 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MD L=1 W=120 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MD L=1 W=144 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -275,7 +285,7 @@ C {devices/lab_pin.sym} 960 1270 0 1 {name=l126 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l127 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l129 sig_type=std_logic lab=vss}
-T {0.75x tail diode, ref common mode} 880 1345 0 0 0.2 0.2 {}
+T {0.9x tail diode, ref common mode with R_rep} 880 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=MNGT0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 320 1270 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l130 sig_type=std_logic lab=off_half}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l131 sig_type=std_logic lab=on_half}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MPD L=2 W=480 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MPD L=2 W=960 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 600 1300 0 0 {name=l134 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1330 0 1 {name=l135 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1300 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {DAC output diode, L = 2 so the mirrors hold their ratio against vdd} 560 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=2 W=3520 nf=192 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=2 W=4960 nf=248 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -297,8 +297,8 @@ C {devices/lab_pin.sym} 960 1270 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l138 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l139 sig_type=std_logic lab=i_lna}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {7.3:1 into MB at 1:10} 880 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPR L=2 W=480 nf=24 mult=1
+T {5.2:1 into MB at 1:10} 880 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPR L=2 W=680 nf=34 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -306,8 +306,8 @@ C {devices/lab_pin.sym} 1280 1270 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1240 1300 0 0 {name=l142 sig_type=std_logic lab=rep_gate}
 C {devices/lab_pin.sym} 1280 1330 0 1 {name=l143 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1280 1300 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {1:1 to replica tail diode} 1200 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPG L=2 W=480 nf=24 mult=1
+T {0.71:1 to replica tail diode} 1200 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPG L=2 W=680 nf=34 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
