@@ -7,7 +7,7 @@
 * timing
 .param t_reset   = 45n
 .param t_start   = 105n
-.param t_rf      = 2.20u
+.param t_rf      = 2.70u
 .param t_window  = 10n
 .param t_stop    = {t_rf + 2 * t_window}
 

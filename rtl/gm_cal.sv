@@ -5,7 +5,7 @@
 
 module gm_cal #(
     parameter int START_WAIT = 12,  // cycles after rep_en rises or swap changes
-    parameter int SETTLE     = 3    // cycles between a code step and the next decision
+    parameter int SETTLE     = 6    // cycles between a code step and the next decision
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -96,41 +96,41 @@ C {devices/lab_pin.sym} 1560 700 0 0 {name=l45 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 700 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {six DAC units, tail reference} 1520 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RD1 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RD1 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1030 0 1 {name=l_RD1_a sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 300 970 0 1 {name=l_RD1_b sig_type=std_logic lab=drain_1}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l_RD1_w sig_type=std_logic lab=vss}
-T {MB drain divider, bottom 2 um long to leave the zero state} 240 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 1000 0 0 {name=RD2 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
+T {MB drain divider by four, bottom 3 um long to leave the zero state} 240 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1000 0 0 {name=RD2 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l_RD2_a sig_type=std_logic lab=drain_1}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l_RD2_b sig_type=std_logic lab=drain_sense}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l_RD2_b sig_type=std_logic lab=drain_2}
 C {devices/lab_pin.sym} 600 1000 0 0 {name=l_RD2_w sig_type=std_logic lab=vss}
 T {} 560 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 1000 0 0 {name=RD3 W=1.41 L=57 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 940 1030 0 1 {name=l_RD3_a sig_type=std_logic lab=drain_sense}
-C {devices/lab_pin.sym} 940 970 0 1 {name=l_RD3_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 940 1000 0 0 {name=RD3 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 1030 0 1 {name=l_RD3_a sig_type=std_logic lab=drain_2}
+C {devices/lab_pin.sym} 940 970 0 1 {name=l_RD3_b sig_type=std_logic lab=drain_sense}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l_RD3_w sig_type=std_logic lab=vss}
 T {} 880 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RO1 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RO1 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 1030 0 1 {name=l_RO1_a sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1260 970 0 1 {name=l_RO1_b sig_type=std_logic lab=out_1}
 C {devices/lab_pin.sym} 1240 1000 0 0 {name=l_RO1_w sig_type=std_logic lab=vss}
 T {M1 drain divider, wide units for matching} 1200 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RO2 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1580 1000 0 0 {name=RO2 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1580 1030 0 1 {name=l_RO2_a sig_type=std_logic lab=out_1}
-C {devices/lab_pin.sym} 1580 970 0 1 {name=l_RO2_b sig_type=std_logic lab=out_sense}
+C {devices/lab_pin.sym} 1580 970 0 1 {name=l_RO2_b sig_type=std_logic lab=out_2}
 C {devices/lab_pin.sym} 1560 1000 0 0 {name=l_RO2_w sig_type=std_logic lab=vss}
 T {} 1520 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RO3 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1900 1030 0 1 {name=l_RO3_a sig_type=std_logic lab=out_sense}
-C {devices/lab_pin.sym} 1900 970 0 1 {name=l_RO3_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1900 1000 0 0 {name=RO3 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 1030 0 1 {name=l_RO3_a sig_type=std_logic lab=out_2}
+C {devices/lab_pin.sym} 1900 970 0 1 {name=l_RO3_b sig_type=std_logic lab=out_sense}
 C {devices/lab_pin.sym} 1880 1000 0 0 {name=l_RO3_w sig_type=std_logic lab=vss}
 T {} 1840 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1000 0 0 {name=CO model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 970 0 1 {name=l_co_t sig_type=std_logic lab=out_sense}
 C {devices/lab_pin.sym} 2220 1030 0 1 {name=l_co_b sig_type=std_logic lab=vss}
 T {keeps RF out of the sense} 2160 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MA1 L=2 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MA1 L=0.5 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 320 1270 0 1 {name=l_MA1_s sig_type=std_logic lab=amp_ta
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l_MA1_g sig_type=std_logic lab=drain_sense}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l_MA1_d sig_type=std_logic lab=amp_mirror}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l_MA1_b sig_type=std_logic lab=amp_tail}
-T {sense pair, 1 mV offset} 240 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MA2 L=2 W=16 nf=4 mult=1
+T {sense pair, wide for Vsg at ss_cold} 240 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MA2 L=0.5 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 1240 1300 0 0 {name=l_MN2_g sig_type=std_logic lab=amp_m
 C {devices/lab_pin.sym} 1280 1330 0 1 {name=l_MN2_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1300 0 1 {name=l_MN2_b sig_type=std_logic lab=vss}
 T {} 1200 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MT L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MT L=0.5 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -174,8 +174,8 @@ C {devices/lab_pin.sym} 1600 1270 0 1 {name=l_MT_s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 1300 0 0 {name=l_MT_g sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1600 1330 0 1 {name=l_MT_d sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 1600 1300 0 1 {name=l_MT_b sig_type=std_logic lab=vdd}
-T {7.5 uA tail} 1520 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1300 0 0 {name=MTD L=1 W=2 nf=1 mult=1
+T {30 uA tail, low Vdsat} 1520 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1300 0 0 {name=MTD L=0.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -184,3 +184,11 @@ C {devices/lab_pin.sym} 1880 1300 0 0 {name=l_MTD_g sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1920 1330 0 1 {name=l_MTD_d sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1920 1300 0 1 {name=l_MTD_b sig_type=std_logic lab=vdd}
 T {tail diode} 1840 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RD4 W=0.69 L=113 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1630 0 1 {name=l_RD4_a sig_type=std_logic lab=drain_sense}
+C {devices/lab_pin.sym} 300 1570 0 1 {name=l_RD4_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l_RD4_w sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1600 0 0 {name=RO4 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 1630 0 1 {name=l_RO4_a sig_type=std_logic lab=out_sense}
+C {devices/lab_pin.sym} 620 1570 0 1 {name=l_RO4_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 1600 0 0 {name=l_RO4_w sig_type=std_logic lab=vss}
