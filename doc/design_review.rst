@@ -5,7 +5,7 @@ TOLUMA design review
 1. Scope
 ========
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan and the specification added two cases on calibration (C1 and C2). Integration of the first transistor-level release added findings R11 to R15, each shown by a simulation; R15 is still open. The table gives each failing case, its severity, the fix taken, and the test or run that covers it. Runs named ``record-*`` are Makefile targets outside CI whose output is kept in ``doc/records``. All figures are from the schematic.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan and the specification added two cases on calibration (C1 and C2). Integration of the first transistor-level release added findings R11 to R15, each shown by a simulation. A review of the first release's netlists and benches, and a second review of the revised plan, added R16 to R32 (section 3). The second release's changes to the LNA bias, the trim DAC and the replica went to one more reviewer who saw only the specification and the changed plan (section 4). Each table gives the failing case, its severity, the fix taken, and the test or run that covers it. Runs named ``record-*`` are Makefile targets outside CI whose output is kept in ``doc/records``. Figures are from the schematic unless a row says extracted.
 
 2. Findings
 ===========
@@ -102,7 +102,107 @@ The findings are listed below in the order they were raised.
      - The start-up pulls only the pfet gate, so it can only raise the current.
      - startup at every corner in CI.
    * - R15
-     - serious, open
-     - Under mismatch the comparator offset reaches several codes: code_a - code_b spans -6 to +12 codes over the 80 samples of the CI calibration run. At ss_cold, where the untrimmed gm.R is 7.8 to 19.4 % low, search a ends at code 15 in 10 of 20 samples and sat rises in 13 of 20. The held word a + b + 1 still meets the 10 % limit (worst 6.56 %, ss_cold sample 13), but with little margin.
-     - Open for the next release: a comparator with a smaller input offset (larger input pair and summer) and more upward reach in the trim DAC.
-     - calibration at every corner with 20 samples in CI, printing code_a, code_b and sat a sample.
+     - serious
+     - Under mismatch the comparator offset reached several codes: code_a - code_b spanned -6 to +12 codes over the 80 samples of the first release's CI run, and at ss_cold search a ended at code 15 in 10 of 20 samples (sat in 13 of 20). At 1.62 V both searches ended at code 15 without mismatch at ff, 125 °C with res low (now the locked corner ff_hot).
+     - Comparator input pair 96/0.5 and latch 16/0.3 (R29). Supply dependence removed at its cause (R18). DAC law 0.06 + 0.12 code with gate-switched cells (R17, R28). R_rep raised to 0.4 of an RL unit (240 ohm), so the target is met below the pair's gm saturation at ff_hot. With 20 samples at each of the five corners both searches end between codes 5 and 11 and no sample sets sat.
+     - calibration at five corners with 20 samples in CI, rows gmr_calibrated and calibration_unsaturated; ``make record-crossings``.
+
+3. Findings on the first release
+================================
+
+The table below covers the review of the first release's netlists and benches (R16 to R27) and of the revised plan (R28 to R32).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R16
+     - serious
+     - The LNA bias mirror MB (one 4 um finger, 1:80) lies outside the calibration: sigma of M1's current 6 to 8 % after calibration, and MB at Vds = Vgs against M1 at 1.0 to 1.3 V moved the ratio by 8 to 33 % over the corners.
+     - MB of eight M1 fingers (1:10). A sense amplifier drives MB's gate so that MB's drain follows M1's drain (design notes, lna rows).
+     - calibration prints lna_bias_error_pct at the held word for every sample; own row lna_bias_error (at most 10 %), every corner and 20 samples.
+   * - R17
+     - serious
+     - The replica gate-level mirror left saturation at high words (-0.072 V at ss_hot, -0.086 V at ff_hot), flattening gm.R.
+     - Every DAC cell switched at its gate, pfet mirrors at L = 2 widened, replica gate level lowered (RG shorter, fixed lift from MPSG), tail doubled.
+     - ``make record-dac-sweep``: every mirror's Vds - Vdsat at every word and five corners. Positive everywhere except the LNA branch at word 0 (base current only), 7 to 10 mV into triode at ss_hot and ff_hot, because its output follows M1's drain to within 16 mV of vdd there. Word 0 is never held. Listed in signoff/pending.
+   * - R18
+     - serious
+     - The untrimmed gm.R moved with supply by 20.7 points at sf, -40 °C and 10.8 points at ff, 125 °C from 1.62 to 1.98 V.
+     - The cause was DIBL in the transconductor M2 (L = 0.15), whose drain followed vdd: the reference current rose 36 % from 1.62 to 1.98 V. M2 now drains through an nfet cascode biased one Vgs plus a resistor drop above its gate; the reference moves 2 to 4 %.
+     - ``make record-supply``: calibration at 1.62, 1.80 and 1.98 V at ff_hot and sf, -40 °C.
+   * - R19
+     - serious
+     - The startup bench compared two runs of the same circuit, so a common fault gave a ratio of 1.
+     - The reference is an operating point led into the on-state by .nodeset. A uic run from the forced zero state is added, and the bench prints the absolute current and the start-up node after release.
+     - Rows bias_startup (three runs), startup_released (start-up node at most 0.2 V) and startup_current (20 to 100 uA) at every corner. Without the start-up device bias_startup fails (ratio about 0); with the release device's gate on vss startup_released reads 1.8 V; with R_B four times long startup_current reads 10.4 uA (scratch copies, tt). fault_circuit_startup plants the second case.
+   * - R20
+     - serious
+     - make test-logic checked only the shape of the summary line, so held = a + b passed.
+     - The target fails on a missing summary, on a count that disagrees with the cases printed, and on any failed case not listed in tests/cases/gm_cal_misses.txt.
+     - ``make record-logic-fault``: on a copy with held = a + b the target fails with 442 failed cases.
+   * - R21
+     - serious
+     - frontend recomputed the held word from its own codes, so held = a + b passed every row.
+     - frontend reads the held word from the code and half lines at the start of reception and prints it beside a + b + 1; frontend_held_gmr uses the word on the lines.
+     - Own row frontend_held_word (at most 0). On a copy with held = a + b it reads 1 at tt.
+   * - R22
+     - serious for layout
+     - res_high_po at W = 1 um (bias_gen R_B, mixer Rfilt, lo_buffer Rin) cannot be drawn.
+     - W = 1.41 um at the same resistance.
+     - Netlists; lvs of lna_core for the drawn resistors.
+   * - R23
+     - serious for layout
+     - Benches probed nets inside lna_core, which the flat extracted netlist renames.
+     - M1's gate and the replica gate nets are ports of lna_core (gate, rep_gp, rep_gn).
+     - Every bench on the extracted lna_core in CI.
+   * - R24
+     - moderate
+     - The bleed mirror's ratio moved from 0.33 to 0.60 of M1's current over the corners.
+     - Its reference copy is two M1 fingers whose drain now sits near M1's drain, and its pfet diode is 16/0.15. The bleed sets only the drain level, which row lna_drain_headroom holds.
+     - frontend lna_drain_v at every corner.
+   * - R25
+     - moderate
+     - The mixer gm device had Vds - Vdsat of 0.097 V at ss_hot.
+     - Gm device 200/0.15 and switches 120/0.15 at the same current: 0.209 V.
+     - compression at every corner in CI.
+   * - R26
+     - minor
+     - The compression post accepted a missing power file, the DFT window was typed twice, benches ended references in a diode that was not the receiver's, and frontend aborted with a 5 ps maximum step.
+     - The decks hand the power count and the DFT window to their post scripts, which fail on any mismatch. Each reference ends in a copy of its receiver's own diode (benches/receivers.inc). The 5 ps abort is open: with a 5 ps maximum step frontend still stops at 400 ns with a time step too small at the trim DAC's rep_en inverter.
+     - Measurement tests (32 cases); the abort is listed in signoff/pending.
+   * - R27
+     - minor
+     - Beyond the locked corners K fell to 1.10 at ff, -40 °C, 1.98 V with res high, and power reached 57.8 mW at tt, 1.98 V, 125 °C.
+     - Printed in the crossing record.
+     - ``make record-crossings``.
+   * - R28
+     - serious
+     - The first release's law (0.52 + 0.06 code) could not reach ff_hot.
+     - Law 0.06 + 0.12 code in units of 16 from a base of 8 and a half cell of 8, with the DAC output ratio set so that the five corners cross near codes 6 to 8.
+     - calibration with 20 samples at five corners; ``make record-crossings``.
+   * - R29
+     - serious
+     - A comparator limit in LSBs loosens as the LSB grows.
+     - Comparator input pair 96/0.5 and latch 16/0.3. Offset sigma of comparator and replica pair together, at the replica gate: 2.29 mV at ss_cold and 2.35 mV at ff_hot (7.32 and 5.39 mV before).
+     - Own row comparator_offset (sigma at most 3.8 mV, 20 samples, ss_cold and ff_hot) from benches/offset.sp.
+   * - R30
+     - serious
+     - At ff_hot the calibrated current rises and the LNA drain can fall out of saturation at -25 dBm.
+     - The bleed keeps the drain at 1.09 V or more at every corner.
+     - Own row lna_drain_headroom, gating, at least 0.25 V (M1's Vdsat of 0.13 V plus 0.10 V of peak swing at -25 dBm) at every corner.
+   * - R31
+     - moderate
+     - MB of four fingers only halved the sigma of M1's current.
+     - Eight fingers (1:10), with the drain regulation of R16.
+     - Own row lna_bias_error.
+   * - R32
+     - moderate
+     - On the extracted core M1's current and gm cannot be read.
+     - The bleed's source (vbleed) and MB's source (vsb) are ports; M1's current is i(ld) + i(vbleed).
+     - calibration and lna_mirror on the extracted core.
