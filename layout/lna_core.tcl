@@ -36,23 +36,23 @@ set devices {
     CO          mim    20    20      1       xlna_out_sense vss
 
     MI          nfet    40    2     40  40   itrim        itrim          vss          vss
-    MC          nfet    52    2     52  52   xdac_nbase   itrim          vss          vss
-    MSC         nfet     4    0.15   1   1   xdac_pbias   vdd            xdac_nbase   vss
-    MPD         pfet    60    0.5    6   1   xdac_pbias   xdac_pbias     vdd          vdd
-    MPL         pfet   440    0.5   48   4   i_lna        xdac_pbias     vdd          vdd
-    MPR         pfet    60    0.5    6   1   xdac_x_tail  xdac_pbias     vdd          vdd
-    MPG         pfet    60    0.5    6   1   xdac_x_gate  xdac_pbias     vdd          vdd
-    MSR         pfet    10    0.15   1   1   i_tail       xdac_rep_en_n  xdac_x_tail  vdd
-    MSG         pfet    10    0.15   1   1   i_gate       xdac_rep_en_n  xdac_x_gate  vdd
+    MC          nfet     8    2      8   8   xdac_pbias   itrim          vss          vss
+    MPD         pfet   480    2     24   1   xdac_pbias   xdac_pbias     vdd          vdd
+    MPL         pfet  3520    2    176   8   i_lna        xdac_pbias     vdd          vdd
+    MPR         pfet   480    2     24   1   i_tail       xdac_rep_gate  vdd          vdd
+    MPG         pfet   480    2     24   1   i_gate       xdac_rep_gate  vdd          vdd
+    MSN         nfet     2    0.15   1   1   xdac_pbias   rep_en         xdac_rep_gate vss
+    MSP         pfet     2    0.15   1   1   xdac_pbias   xdac_rep_en_n  xdac_rep_gate vdd
+    MPU.dac     pfet     1    0.15   1   1   xdac_rep_gate rep_en        vdd          vdd
     MNA_rep_en  nfet     0.5  0.15   1   1   xdac_rep_en_n rep_en        vss          vss
     MPA_rep_en  pfet     1    0.15   1   1   xdac_rep_en_n rep_en        vdd          vdd
 
     MRP         nfet    40    0.15  10   5   rep_p        rep_gn        xrep_tail    vss
     MRN         nfet    40    0.15  10   5   rep_n        rep_gp        xrep_tail    vss
     PAIR_dummy  nfet     8    0.15   2   2   vss          vss            vss          vss
-    MT          nfet  1700    1    170  17   xrep_tail    i_tail         vss          vss
-    MTD         nfet    80    1      8   1   i_tail       i_tail         vss          vss
-    MD          nfet    60    1      6   1   xrep_dummy   i_tail         vss          vss
+    MT          nfet  3400    1    340  17   xrep_tail    i_tail         vss          vss
+    MTD         nfet   160    1     16   1   i_tail       i_tail         vss          vss
+    MD          nfet   120    1     12   1   xrep_dummy   i_tail         vss          vss
     MG          nfet     4    0.15   1   1   xrep_gdiode  xrep_gdiode    vss          vss
     MSI         nfet    32    4      4   1   istring      istring        vss          vss
     MSB         nfet    32    4      4   1   xrep_sg_bot  istring        vss          vss
@@ -62,11 +62,11 @@ set devices {
     MSKS        nfet     2    0.15   1   1   xrep_ref_bot xrep_on        xrep_sk_bot  vss
     MSFS        nfet     2    0.15   1   1   xrep_pstring xrep_on        xrep_sf      vss
     MPS         pfet    60    0.5    6   1   xrep_pstring xrep_pstring   vdd          vdd
-    MPSG        pfet    90    0.5    9   1   i_gate       xrep_pstring   vdd          vdd
+    MPSG        pfet   190    0.5   19   1   i_gate       xrep_pstring   vdd          vdd
     MPOFF       pfet     1    0.15   1   1   xrep_pstring xrep_on        vdd          vdd
     RRP         res     5.73  9.27   3       rep_p        vdd
     RRN         res     5.73  9.27   3       rep_n        vdd
-    RG          res     1.41 10.3    1       xrep_gdiode  i_gate
+    RG          res     1.41  1.6    1       xrep_gdiode  i_gate
     RSG1        res     5.73 19.5    1       xrep_g1      i_gate
     RSG2        res     5.73 19.5    1       xrep_gbot    xrep_g1
     RSK1        res     5.73 19.5    1       xrep_k1      xrep_dummy
@@ -78,11 +78,12 @@ set devices {
     RES_dummy   res     5.73  9.27   2       vss          vss
 }
 
-# DAC bit slices: mirror fingers of 1/2, switch and code inverter
-foreach {bit fingers} {code0 6 code1 12 code2 24 code3 48 half 3} {
+# DAC bit slices: mirror units, gate switch, gate clamp and code inverters
+foreach {bit units} {code0 16 code1 32 code2 64 code3 128 half 8} {
     append devices "
-    MC_$bit     nfet  $fingers    2  $fingers $fingers   xdac_n_$bit   itrim          vss          vss
-    MS_$bit     nfet     4    0.15   1   1   xdac_pbias    xdac_on_$bit   xdac_n_$bit  vss
+    MC_$bit     nfet  $units    2  $units $units   xdac_pbias    xdac_g_$bit    vss          vss
+    MS_$bit     nfet     1    0.15   1   1   itrim         xdac_on_$bit   xdac_g_$bit  vss
+    MOFF_$bit   nfet     0.5  0.15   1   1   xdac_g_$bit   xdac_off_$bit  vss          vss
     MNA_$bit    nfet     0.5  0.15   1   1   xdac_off_$bit $bit           vss          vss
     MPA_$bit    pfet     1    0.15   1   1   xdac_off_$bit $bit           vdd          vdd
     MNB_$bit    nfet     0.5  0.15   1   1   xdac_on_$bit  xdac_off_$bit  vss          vss
@@ -129,14 +130,15 @@ set row1 [concat $lna_row $pair_row RL RL RL RL RL RF [lrepeat 6 MBL] MBD MBN RB
     RD1.lna RD2.lna RD3.lna RO1 RO2 RO3 MN1 MN2 [lrepeat 17 MT] MTD MD \
     $resistor_row RG MG MSI MSB MSK MSF MSBS MSKS MSFS]
 set row2 [concat CIN CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
-    DAC_ARRAY MSC MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
+    DAC_ARRAY MSN MSP MPU.dac MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
+    MOFF_code0 MOFF_code1 MOFF_code2 MOFF_code3 MOFF_half \
     MNA_code0 MNB_code0 MNA_code1 MNB_code1 MNA_code2 MNB_code2 MNA_code3 MNB_code3 MNA_half MNB_half \
     MNA_rep_en MNA_rep_en.r MNB_rep_en.r MNA_swap.r MNB_swap.r \
     MNGT0 MNGB0 MNGT1 MNGB1 MNRT0 MNRB0 MNRT1 MNRB1 \
     MPA_code0 MPB_code0 MPA_code1 MPB_code1 MPA_code2 MPB_code2 MPA_code3 MPB_code3 MPA_half MPB_half \
     MPA_rep_en MPA_rep_en.r MPB_rep_en.r MPA_swap.r MPB_swap.r \
     MPGT0 MPGB0 MPGT1 MPGB1 MPRT0 MPRB0 MPRT1 MPRB1 \
-    MSR MSG MPOFF MPD MPL MPL MPL MPL MPR MPG MPS MPSG]
+    MPOFF MPD [lrepeat 8 MPL] MPR MPG MPS MPSG]
 
 # ---------------------------------------------------------------- channel
 # m2 track widths in um: wide nets get a track each, the others share packed tracks
