@@ -9,7 +9,7 @@
 set devices {
     M1          nfet   320    0.15  80   8   out          gate      vss          vss
     MB          nfet    32    0.15   8   4   i_lna        xlna_vb        vsb          vss
-    M1_dummy    nfet     8    0.15   2   2   vss          vss            vss          vss
+    M1_dummy    nfet    32    0.15   8   8   vss          vss            vss          vss
     MBN         nfet     8    0.15   2   1   xlna_bleed   xlna_vb        vss          vss
     MBD         pfet    16    0.15   4   1   xlna_bleed   xlna_bleed     vdd          vdd
     MBL         pfet   480    0.15 120   6   out          xlna_bleed     vbleed       vbleed
@@ -118,7 +118,6 @@ foreach {name out nGate pGate source nW pW pnf} {
 # ---------------------------------------------------------------- floorplan
 # Each name places the next unit of that device; rows face the routing channel
 # between them (row 1 below it, row 2 above it).
-set lna_row {M1_dummy M1 M1 MB M1 M1 MB M1 M1 MB M1 M1 MB M1_dummy}
 set pair_row {PAIR_dummy MRP MRN MRP MRN MRP MRN MRP MRN MRP MRN PAIR_dummy}
 set resistor_row {RES_dummy RRP RRN RRP RRN RRP RRN RD1 RD2 RSG1 RSG2 RSK1 RSK2 RSK3 RSK4 RES_dummy}
 # The DAC mirror is one common-centroid array of single-finger units, in
@@ -126,10 +125,10 @@ set resistor_row {RES_dummy RRP RRN RRP RRN RRP RRN RD1 RD2 RSG1 RSG2 RSK1 RSK2 
 set dac_array {MI MC MK MC_code0 MC_code1 MC_code2 MC_code3 MC_half}
 set dac_rows  9
 
-set row1 [concat $lna_row $pair_row RL RL RL RL RL RF [lrepeat 6 MBL] MBD MBN RB \
-    RD1.lna RD2.lna RD3.lna RO1 RO2 RO3 MN1 MN2 [lrepeat 17 MT] MTD MD \
+set row1 [concat MBD MBN RD1.lna RD2.lna RD3.lna RO1 RO2 RO3 MN1 MN2 $pair_row \
+    [lrepeat 17 MT] MTD MD \
     $resistor_row RG MG MSI MSB MSK MSF MSBS MSKS MSFS]
-set row2 [concat CIN CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
+set row2 [concat CB CO MA1 MA2 MT.lna MTD.lna MPU \
     DAC_ARRAY MSN MSP MPU.dac MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
     MOFF_code0 MOFF_code1 MOFF_code2 MOFF_code3 MOFF_half \
     MNA_code0 MNB_code0 MNA_code1 MNB_code1 MNA_code2 MNB_code2 MNA_code3 MNB_code3 MNA_half MNB_half \
@@ -142,7 +141,7 @@ set row2 [concat CIN CF CB CO MA1 MA2 MT.lna MTD.lna MPU \
 
 # ---------------------------------------------------------------- channel
 # m2 track widths in um: wide nets get a track each, the others share packed tracks
-set track_width {vss 3.0 vdd 3.0 out 2.0 ld 2.0 rf_g 2.0 gate 2.0 vbleed 2.0 i_lna 1.0}
+set track_width {vss 3.0 vdd 3.0 i_lna 1.0}
 set track_default 0.4
 set track_space   0.5
 set lane          0.4
@@ -488,11 +487,252 @@ proc draw_row {row names yref} {
     return $x
 }
 
+# ---------------------------------------------------------------- RF arrays
+# Units come from the table generators; their pads are joined here instead of
+# in the channel.
+proc next_instance {name} {
+    set n [expr {[info exists ::rf_used($name)] ? $::rf_used($name) : 0}]
+    set ::rf_used($name) [expr {$n + 1}]
+    return "[string map {. _} $name]_$n"
+}
+
+proc unit_pads {kind key x0 y0} {
+    set saved $::lanes
+    set ::lanes {}
+    set x [draw_$kind $key [next_instance $key] 2 $x0 $y0]
+    set pads $::lanes
+    set ::lanes $saved
+    return [list $x $pads]
+}
+
+proc via_stack {layers x y} {
+    foreach layer $layers { $layer $x $y }
+}
+
+# Rows of identical unit sequences, bottom row at y0. Each row has its body line
+# (m2) on its top edge, its gate bus (m4) just above and its output bus (m4)
+# just below. A source or drain on the body net drops to the body line of the
+# row below. Pads on any other net run up to the top as m3 spines, which only
+# works because every row repeats the same sequence.
+proc draw_array {rows x0 y0 top gate_net out_net body_net} {
+    set y $y0
+    set below [expr {$y0 - 3.0}]
+    set result [dict create body [list $below] gate {} out {} spines {}]
+    foreach row $rows {
+        set x $x0
+        set out_y [expr {$y - 1.5}]
+        set units {}
+        foreach key $row {
+            lassign [unit_pads mos $key $x $y] x pads
+            lappend units $pads
+        }
+        set body_y [lindex $units 0 1 1]
+        set gate_y [expr {$body_y + 1.165}]
+        foreach pads $units {
+            lassign $pads gate body source drain
+            lassign $gate gx gy net
+            lassign $body bx by
+            centered m3 $bx [expr {$by + 0.15}] 0.4 0.7
+            if {$net eq $gate_net} {
+                rect m3 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gx + 0.2}] $gate_y
+                via3 $gx $gate_y
+            } elseif {$net eq $body_net} {
+                rect m3 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$bx + 0.2}] [expr {$by + 0.2}]
+            } else {
+                dict lappend result spines [list $net $gx $gy]
+            }
+            foreach pad [list $source $drain] {
+                lassign $pad px py net
+                if {$net eq $out_net} {
+                    rect m3 [expr {$px - 0.2}] $out_y [expr {$px + 0.2}] [expr {$py + 0.2}]
+                    via3 $px $out_y
+                } elseif {$net eq $body_net} {
+                    rect m3 [expr {$px - 0.2}] $below [expr {$px + 0.2}] [expr {$py + 0.2}]
+                    via2 $px $below
+                } else {
+                    dict lappend result spines [list $net $px $py]
+                }
+            }
+        }
+        set right [lindex $units end 3 0]
+        dict lappend result body $body_y
+        dict lappend result gate $gate_y
+        dict lappend result out $out_y
+        set below $body_y
+        set y [expr {$body_y + 0.265 + 5.6}]
+    }
+
+    # spines: from the lowest pad of each column to the top
+    set columns {}
+    foreach spine [dict get $result spines] {
+        lassign $spine net x y
+        set key [format %.3f $x]
+        if {![dict exists $columns $key]} { dict set columns $key [list $net $y] }
+    }
+    dict for {key entry} $columns {
+        lassign $entry net y
+        rect m3 [expr {$key - 0.2}] [expr {$y - 0.2}] [expr {$key + 0.2}] $top
+    }
+    dict set result spines $columns
+    dict set result left [expr {$x0 + 0.4}]
+    dict set result right $right
+    return $result
+}
+
+proc hbus {layer y half x1 x2} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
+proc vbus {layer x half y1 y2} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
+
+# The patch keeps the label on paint of the top cell over a generator's plate.
+proc port_label {net layer x y} {
+    centered $layer $x $y 0.5 0.5
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $net c $layer
+}
+
 # ---------------------------------------------------------------- placement
-foreach name [concat $row1 $row2 $dac_array] { set placed($name) 1 }
+foreach name [concat $row1 $row2 $dac_array M1 MB M1_dummy MBL RL RF RB CF CIN] { set placed($name) 1 }
 foreach name $order {
     if {![info exists placed($name)]} { error "$name is in the table but in no row" }
 }
+
+# ---------------------------------------------------------------- RF block
+# Hand-placed left of row 1: CIN and CF against M1's gate side, RF between the
+# CF bottom plates and M1's output spine, MBL and RL on the output side.
+# Coordinates in um; rf_top is where its straps leave for the channel.
+set rf_x       -112.0
+set rf_y        -46.0
+set rf_top       -2.4
+set mbl_y       -22.8
+set rl_y        -43.1
+set rf_res_y    -75.0
+
+set m1_rows  [lrepeat 4 {M1_dummy M1 MB M1 M1_dummy}]
+set mbl_rows [lrepeat 2 {MBL MBL MBL}]
+
+# M1 with MB
+set m1 [draw_array $m1_rows $rf_x $rf_y $rf_top gate out vss]
+set m1_right [dict get $m1 right]
+set vss_x    [expr {$m1_right + 0.9}]
+set out_x    [expr {$m1_right + 2.5}]
+set gate_x   [expr {$rf_x - 4.5}]
+foreach y [dict get $m1 body] {
+    hbus m2 $y 0.15 [dict get $m1 left] $vss_x
+    via2 $vss_x $y
+}
+foreach y [dict get $m1 gate] { hbus m4 $y 0.5 $gate_x [expr {$m1_right - 0.5}] }
+foreach y [dict get $m1 out]  { hbus m4 $y 0.5 [dict get $m1 left] $out_x }
+dict for {x entry} [dict get $m1 spines] {
+    lassign $entry net
+    set spine($net) $x
+}
+
+# RB: gate end on the gate spine, bias end into the street under the top row
+set street_y [expr {[lindex [dict get $m1 body] end-1] + 2.5}]
+lassign [unit_pads res RB [expr {$rf_x - 4.4}] [expr {$street_y - 1.91}]] x pads
+lassign $pads gate_end bias_end ring
+lassign $gate_end end_x end_y
+via3 $end_x $end_y
+hbus m3 $end_y 0.3 [expr {$gate_x - 0.3}] [expr {$end_x + 0.25}]
+hbus m2 $street_y 0.15 [lindex $bias_end 0] $spine(xlna_vb)
+centered m3 [lindex $bias_end 0] [expr {$street_y + 0.15}] 0.4 0.7
+via2 $spine(xlna_vb) $street_y
+lassign $ring ring_x ring_y
+vbus m3 $ring_x 0.2 $ring_y $rf_top
+lane_to 1 $ring_x $rf_top vss
+
+# CIN: its bottom plate strip lies under the gate spine
+lassign [place sky130_fd_pr__cap_mim_m3_1 [next_instance CIN] [expr {$gate_x - 31.84}] -57.5 bottom \
+    {w 30 l 25 nx 1 ny 2}] xc yc cin_x1 cin_y1 cin_x2 cin_y2
+port_label rf_g metal4 [expr {$cin_x1 + 15.0}] $yc
+
+# RF: output end on the output spine, feedback end towards CF
+lassign [unit_pads res RF [expr {$out_x - 8.79}] $rf_res_y] x pads
+lassign $pads fb_end out_end ring
+lassign $fb_end fb_x fb_y
+via3 $fb_x $fb_y
+via3 {*}[lrange $out_end 0 1]
+lassign $ring ring_x ring_y
+hbus m3 $ring_y 0.2 [expr {$ring_x - 0.2}] [expr {$vss_x + 0.2}]
+
+# CF: 2 x 3 units, top plates (gate) joined by a bus above the array, bottom
+# plates (xlna_fb) by m3 across the column gap
+set cf_right [expr {$fb_x - 1.5}]
+lassign [place sky130_fd_pr__cap_mim_m3_1 [next_instance CF] [expr {$cf_right - 64.92}] [expr {$cin_y1 - 3.0}] top \
+    {w 30 l 30 nx 2 ny 3}] xc yc cf_x1 cf_y1 cf_x2 cf_y2
+set gap [expr {$cf_x1 + 33.06}]
+for {set r 0} {$r < 3} {incr r} {
+    set plate_top [expr {$cf_y2 - 0.6 - $r * 31.6}]
+    rect m3 [expr {$gap - 1.3}] [expr {$plate_top - 28.4}] [expr {$gap + 0.1}] [expr {$plate_top - 2.0}]
+}
+foreach column {0 1} {
+    set left [expr {$cf_x1 + $column * 33.06 + 0.4}]
+    rect m4 $left [expr {$cf_y2 - 0.5}] [expr {$left + 29.6}] [expr {$cf_y2 + 1.5}]
+}
+hbus m4 [expr {$cf_y2 + 1.0}] 0.5 [expr {$cf_x1 + 0.4}] [expr {$cf_x1 + 63.06}]
+hbus m4 $fb_y 0.5 [expr {$cf_x2 - 0.52}] [expr {$fb_x + 0.25}]
+
+# gate spine: CF bus up to the top gate bus, over CIN's bottom plate strip
+vbus m4 $gate_x 0.5 [expr {$cf_y2 + 0.5}] [expr {[lindex [dict get $m1 gate] end] + 0.5}]
+port_label gate metal4 $gate_x [expr {$cin_y1 + 2.0}]
+
+# output spine and the vss spine beside it
+vbus m4 $out_x 0.5 [lindex $out_end 1] $rf_top
+vbus m3 $vss_x 0.2 $ring_y $rf_top
+via3 $out_x $rf_top
+lane_to 1 $out_x $rf_top out
+lane_to 1 $vss_x $rf_top vss
+port_label out metal4 $out_x [expr {$rf_top - 2.0}]
+
+# MB's drain, gate and source spines
+lane_to 1 $spine(i_lna) $rf_top i_lna
+lane_to 1 $spine(xlna_vb) $rf_top xlna_vb
+port_label vsb metal3 $spine(vsb) [expr {$rf_top - 0.3}]
+
+# MBL
+set mbl_x [expr {$out_x + 1.5}]
+set mbl [draw_array $mbl_rows $mbl_x $mbl_y $rf_top xlna_bleed out vbleed]
+set mbl_right [dict get $mbl right]
+set vbleed_x [expr {$mbl_right + 0.9}]
+set bleed_x  [expr {$mbl_right + 2.5}]
+foreach y [dict get $mbl body] {
+    hbus m2 $y 0.15 [dict get $mbl left] $vbleed_x
+    via2 $vbleed_x $y
+}
+foreach y [dict get $mbl gate] { hbus m4 $y 0.5 [dict get $mbl left] $bleed_x }
+foreach y [dict get $mbl out]  { hbus m4 $y 0.5 $out_x [expr {$mbl_right + 0.25}] }
+vbus m3 $vbleed_x 0.2 [lindex [dict get $mbl body] 0] $rf_top
+vbus m4 $bleed_x 0.5 [expr {[lindex [dict get $mbl gate] 0] - 0.5}] $rf_top
+via3 $bleed_x $rf_top
+lane_to 1 $bleed_x $rf_top xlna_bleed
+port_label vbleed metal3 $vbleed_x [expr {$rf_top - 0.3}]
+
+# RL: output ends up to a bus above the row, ld ends down to one below
+set x $mbl_x
+set rl_out_y [expr {$rl_y + 15.09 + 1.2}]
+set rl_ld_y  [expr {$rl_y - 1.0}]
+for {set k 0} {$k < 5} {incr k} {
+    lassign [unit_pads res RL $x $rl_y] x pads
+    lassign $pads out_pad ld_pad ring
+    lassign $out_pad px py
+    vbus m3 $px 0.2 [expr {$py - 0.2}] $rl_out_y
+    via3 $px $rl_out_y
+    lassign $ld_pad px py
+    vbus m3 $px 0.2 $rl_ld_y [expr {$py + 0.2}]
+    via3 $px $rl_ld_y
+    lassign $ring ring_x ring_y
+    centered m3 $ring_x [expr {$ring_y - 0.15}] 0.4 0.7
+}
+hbus m4 $rl_out_y 0.5 $out_x $px
+hbus m4 $rl_ld_y 0.5 [expr {$mbl_x + 0.4}] $px
+hbus m2 $ring_y 0.15 $vss_x $ring_x
+via2 $vss_x $ring_y
+port_label ld metal4 [expr {$px - 1.0}] $rl_ld_y
+
+if {$x > -20.0 || $bleed_x > -20.0} { error "RF block reaches the channel risers (right edge at [format %.1f [expr {max($x, $bleed_x)}]] um)" }
+foreach {name want} {M1 8 MB 4 M1_dummy 8 MBL 6 RL 5 RF 1 RB 1 CF 1 CIN 1} {
+    if {$rf_used($name) != $want} { error "RF block: $rf_used($name) units of $name placed, $want expected" }
+}
+
 set width1 [draw_row 1 $row1 0.0]
 set lanes1 $lanes
 
