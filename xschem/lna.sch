@@ -87,7 +87,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 940 400 0 0 {name=CB model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 940 370 0 1 {name=l34 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 940 430 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {dominant pole of the bias loop} 880 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 700 0 0 {name=MK L=2 W=1 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8.sym} 1580 700 0 0 {name=MK L=2 W=2 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1600 670 0 1 {name=l44 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1560 700 0 0 {name=l45 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 700 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {six DAC units, tail reference} 1520 745 0 0 0.2 0.2 {}
+T {three DAC units, tail reference} 1520 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RD1 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1030 0 1 {name=l_RD1_a sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 300 970 0 1 {name=l_RD1_b sig_type=std_logic lab=drain_1}

@@ -17,7 +17,7 @@ C {devices/opin.sym} 40 240 0 0 {name=p9 lab=i_tail}
 C {devices/opin.sym} 40 270 0 0 {name=p10 lab=i_gate}
 C {devices/iopin.sym} 40 300 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 40 330 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MI L=2 W=1 nf=1 mult=40
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MI L=2 W=2 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -25,8 +25,8 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l1 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {40 units, about 1 uA each at tt} 240 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MC L=2 W=1 nf=1 mult=8
+T {20 units, about 2 uA each at tt} 240 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MC L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 640 70 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 600 100 0 0 {name=l6 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 640 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {8 units, always on} 560 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 100 0 0 {name=MC_code0 L=2 W=1 nf=1 mult=16
+T {4 units, always on} 560 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 100 0 0 {name=MC_code0 L=2 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 1280 70 0 1 {name=l13 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1240 100 0 0 {name=l14 sig_type=std_logic lab=g_code0}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {16 units} 1200 145 0 0 0.2 0.2 {}
+T {8 units} 1200 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 100 0 0 {name=MS_code0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l34 sig_type=std_logic lab=off_code0}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l35 sig_type=std_logic lab=on_code0}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MC_code1 L=2 W=1 nf=1 mult=32
+C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MC_code1 L=2 W=2 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 640 370 0 1 {name=l37 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l38 sig_type=std_logic lab=g_code1}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {32 units} 560 445 0 0 0.2 0.2 {}
+T {16 units} 560 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 400 0 0 {name=MS_code1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 2240 370 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2200 400 0 0 {name=l58 sig_type=std_logic lab=off_code1}
 C {devices/lab_pin.sym} 2240 430 0 1 {name=l59 sig_type=std_logic lab=on_code1}
 C {devices/lab_pin.sym} 2240 400 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=MC_code2 L=2 W=1 nf=1 mult=64
+C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=MC_code2 L=2 W=2 nf=1 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 2560 370 0 1 {name=l61 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 2520 400 0 0 {name=l62 sig_type=std_logic lab=g_code2}
 C {devices/lab_pin.sym} 2560 430 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2560 400 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {64 units} 2480 445 0 0 0.2 0.2 {}
+T {32 units} 2480 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MS_code2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1600 670 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 700 0 0 {name=l82 sig_type=std_logic lab=off_code2}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l83 sig_type=std_logic lab=on_code2}
 C {devices/lab_pin.sym} 1600 700 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MC_code3 L=2 W=1 nf=1 mult=128
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MC_code3 L=2 W=2 nf=1 mult=64
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 1920 670 0 1 {name=l85 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1880 700 0 0 {name=l86 sig_type=std_logic lab=g_code3}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 700 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {128 units} 1840 745 0 0 0.2 0.2 {}
+T {64 units} 1840 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 700 0 0 {name=MS_code3 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 960 970 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l106 sig_type=std_logic lab=off_code3}
 C {devices/lab_pin.sym} 960 1030 0 1 {name=l107 sig_type=std_logic lab=on_code3}
 C {devices/lab_pin.sym} 960 1000 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1000 0 0 {name=MC_half L=2 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1000 0 0 {name=MC_half L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 1280 970 0 1 {name=l109 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1240 1000 0 0 {name=l110 sig_type=std_logic lab=g_half}
 C {devices/lab_pin.sym} 1280 1030 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1000 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {8 units} 1200 1045 0 0 0.2 0.2 {}
+T {4 units} 1200 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 1000 0 0 {name=MS_half L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
