@@ -13,34 +13,35 @@ set devices {
     MBN         nfet     8    0.15   2   1   xlna_bleed   xlna_vb        vss          vss
     MBD         pfet    16    0.15   4   1   xlna_bleed   xlna_bleed     vdd          vdd
     MBL         pfet   480    0.15 120   6   out          xlna_bleed     vbleed       vbleed
-    MK          nfet     6    2      6   6   xlna_pt      itrim          vss          vss
-    MA1         pfet     4    1      1   1   xlna_amp_mirror xlna_drain_sense xlna_amp_tail xlna_amp_tail
-    MA2         pfet     4    1      1   1   xlna_vb      xlna_out_sense xlna_amp_tail xlna_amp_tail
-    MN1         nfet     2    1      1   1   xlna_amp_mirror xlna_amp_mirror vss        vss
-    MN2         nfet     2    1      1   1   xlna_vb      xlna_amp_mirror vss          vss
-    MT.lna      pfet     2    1      1   1   xlna_amp_tail xlna_pt       vdd          vdd
-    MTD.lna     pfet     2    1      1   1   xlna_pt      xlna_pt        vdd          vdd
-    MPU         pfet     1    8      1   1   xlna_vb      xlna_pt        vdd          vdd
+    MK          nfet     6    2      3   3   xlna_pt      itrim          vss          vss
+    MA1         pfet    32    0.5    8   1   xlna_amp_mirror xlna_drain_sense xlna_amp_tail xlna_amp_tail
+    MA2         pfet    32    0.5    8   1   xlna_vb      xlna_out_sense xlna_amp_tail xlna_amp_tail
+    MN1         nfet     8    2      2   1   xlna_amp_mirror xlna_amp_mirror vss        vss
+    MN2         nfet     8    2      2   1   xlna_vb      xlna_amp_mirror vss          vss
+    MT.lna      pfet    64    0.5   16   1   xlna_amp_tail xlna_pt       vdd          vdd
+    MTD.lna     pfet    16    0.5    4   1   xlna_pt      xlna_pt        vdd          vdd
     RL          res     5.73  9.27   5       out          ld
     RF          res     5.73  7.0    1       xlna_fb      out
     RB          res     0.35  4      1       gate    xlna_vb
-    RD1.lna     res     0.35 55      1       i_lna        xlna_drain_1
-    RD2.lna     res     0.35 55      1       xlna_drain_1 xlna_drain_sense
-    RD3.lna     res     0.35 55      1       xlna_drain_sense vss
-    RO1         res     0.35 55      1       out          xlna_out_1
-    RO2         res     0.35 55      1       xlna_out_1   xlna_out_sense
-    RO3         res     0.35 55      1       xlna_out_sense vss
+    RD1.lna     res     0.69 110     1       i_lna        xlna_drain_1
+    RD2.lna     res     0.69 110     1       xlna_drain_1 xlna_drain_2
+    RD3.lna     res     0.69 110     1       xlna_drain_2 xlna_drain_sense
+    RD4.lna     res     0.69 113     1       xlna_drain_sense vss
+    RO1         res     0.69 110     1       out          xlna_out_1
+    RO2         res     0.69 110     1       xlna_out_1   xlna_out_2
+    RO3         res     0.69 110     1       xlna_out_2   xlna_out_sense
+    RO4         res     0.69 110     1       xlna_out_sense vss
     CF          mim    30    30      6       gate    xlna_fb
     CIN         mim    30    25      2       rf_g         gate
     CB          mim    30    30      1       xlna_vb      vss
     CO          mim    20    20      1       xlna_out_sense vss
 
-    MI          nfet    40    2     40  40   itrim        itrim          vss          vss
-    MC          nfet     8    2      8   8   xdac_pbias   itrim          vss          vss
-    MPD         pfet   480    2     24   1   xdac_pbias   xdac_pbias     vdd          vdd
-    MPL         pfet  3520    2    176   8   i_lna        xdac_pbias     vdd          vdd
-    MPR         pfet   480    2     24   1   i_tail       xdac_rep_gate  vdd          vdd
-    MPG         pfet   480    2     24   1   i_gate       xdac_rep_gate  vdd          vdd
+    MI          nfet    40    2     20  20   itrim        itrim          vss          vss
+    MC          nfet     8    2      4   4   xdac_pbias   itrim          vss          vss
+    MPD         pfet   960    2     12   1   xdac_pbias   xdac_pbias     vdd          vdd
+    MPL         pfet  4960    2     64   8   i_lna        xdac_pbias     vdd          vdd
+    MPR         pfet   680    2     10   1   i_tail       xdac_rep_gate  vdd          vdd
+    MPG         pfet   680    2     10   1   i_gate       xdac_rep_gate  vdd          vdd
     MSN         nfet     2    0.15   1   1   xdac_pbias   rep_en         xdac_rep_gate vss
     MSP         pfet     2    0.15   1   1   xdac_pbias   xdac_rep_en_n  xdac_rep_gate vdd
     MPU.dac     pfet     1    0.15   1   1   xdac_rep_gate rep_en        vdd          vdd
@@ -50,9 +51,9 @@ set devices {
     MRP         nfet    40    0.15  10   5   rep_p        rep_gn        xrep_tail    vss
     MRN         nfet    40    0.15  10   5   rep_n        rep_gp        xrep_tail    vss
     PAIR_dummy  nfet     8    0.15   2   2   vss          vss            vss          vss
-    MT          nfet  3400    1    340  17   xrep_tail    i_tail         vss          vss
-    MTD         nfet   160    1     16   1   i_tail       i_tail         vss          vss
-    MD          nfet   120    1     12   1   xrep_dummy   i_tail         vss          vss
+    MT          nfet  3400    1     68  17   xrep_tail    i_tail         vss          vss
+    MTD         nfet   160    1      4   1   i_tail       i_tail         vss          vss
+    MD          nfet   144    1      3   1   xrep_dummy   i_tail         vss          vss
     MG          nfet     4    0.15   1   1   xrep_gdiode  xrep_gdiode    vss          vss
     MSI         nfet    32    4      4   1   istring      istring        vss          vss
     MSB         nfet    32    4      4   1   xrep_sg_bot  istring        vss          vss
@@ -62,10 +63,12 @@ set devices {
     MSKS        nfet     2    0.15   1   1   xrep_ref_bot xrep_on        xrep_sk_bot  vss
     MSFS        nfet     2    0.15   1   1   xrep_pstring xrep_on        xrep_sf      vss
     MPS         pfet    60    0.5    6   1   xrep_pstring xrep_pstring   vdd          vdd
-    MPSG        pfet   190    0.5   19   1   i_gate       xrep_pstring   vdd          vdd
+    MPSG        pfet   190    0.5    5   1   i_gate       xrep_pstring   vdd          vdd
     MPOFF       pfet     1    0.15   1   1   xrep_pstring xrep_on        vdd          vdd
-    RRP         res     5.73  9.27   3       rep_p        vdd
-    RRN         res     5.73  9.27   3       rep_n        vdd
+    RRP         res     5.73  9.27   5       rep_p        xrep_load_p
+    RRPT        res     5.73  9.27   5       xrep_load_p  vdd
+    RRN         res     5.73  9.27   5       rep_n        xrep_load_n
+    RRNT        res     5.73  9.27   5       xrep_load_n  vdd
     RG          res     1.41  1.6    1       xrep_gdiode  i_gate
     RSG1        res     5.73 19.5    1       xrep_g1      i_gate
     RSG2        res     5.73 19.5    1       xrep_gbot    xrep_g1
@@ -79,9 +82,9 @@ set devices {
 }
 
 # DAC bit slices: mirror units, gate switch, gate clamp and code inverters
-foreach {bit units} {code0 16 code1 32 code2 64 code3 128 half 8} {
+foreach {bit units} {code0 8 code1 16 code2 32 code3 64 half 4} {
     append devices "
-    MC_$bit     nfet  $units    2  $units $units   xdac_pbias    xdac_g_$bit    vss          vss
+    MC_$bit     nfet  [expr {2 * $units}]    2  $units $units   xdac_pbias    xdac_g_$bit    vss          vss
     MS_$bit     nfet     1    0.15   1   1   itrim         xdac_on_$bit   xdac_g_$bit  vss
     MOFF_$bit   nfet     0.5  0.15   1   1   xdac_g_$bit   xdac_off_$bit  vss          vss
     MNA_$bit    nfet     0.5  0.15   1   1   xdac_off_$bit $bit           vss          vss
@@ -119,16 +122,16 @@ foreach {name out nGate pGate source nW pW pnf} {
 # Each name places the next unit of that device; rows face the routing channel
 # between them (row 1 below it, row 2 above it).
 set pair_row {PAIR_dummy MRP MRN MRP MRN MRP MRN MRP MRN MRP MRN PAIR_dummy}
-set resistor_row {RES_dummy RRP RRN RRP RRN RRP RRN RD1 RD2 RSG1 RSG2 RSK1 RSK2 RSK3 RSK4 RES_dummy}
+set resistor_row {RES_dummy RRP RRN RRPT RRNT RRP RRN RRPT RRNT RRP RRN RRPT RRNT RRP RRN RRPT RRNT RRP RRN RRPT RRNT RD1 RD2 RSG1 RSG2 RSK1 RSK2 RSK3 RSK4 RES_dummy}
 # The DAC mirror is one common-centroid array of single-finger units, in
 # dac_rows rows inside a ring of dummies.
 set dac_array {MI MC MK MC_code0 MC_code1 MC_code2 MC_code3 MC_half}
 set dac_rows  9
 
-set row1 [concat MBD MBN RD1.lna RD2.lna RD3.lna RO1 RO2 RO3 MN1 MN2 $pair_row \
+set row1 [concat MBD MBN RD1.lna RD2.lna RD3.lna RD4.lna RO1 RO2 RO3 RO4 MN1 MN2 $pair_row \
     [lrepeat 17 MT] MTD MD \
     $resistor_row RG MG MSI MSB MSK MSF MSBS MSKS MSFS]
-set row2 [concat CB CO MA1 MA2 MT.lna MTD.lna MPU \
+set row2 [concat CB CO MA1 MA2 MT.lna MTD.lna \
     DAC_ARRAY MSN MSP MPU.dac MS_code0 MS_code1 MS_code2 MS_code3 MS_half \
     MOFF_code0 MOFF_code1 MOFF_code2 MOFF_code3 MOFF_half \
     MNA_code0 MNB_code0 MNA_code1 MNB_code1 MNA_code2 MNB_code2 MNA_code3 MNB_code3 MNA_half MNB_half \
