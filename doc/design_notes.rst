@@ -72,7 +72,56 @@ Each failure met while building the first and second releases is listed with its
      - The file that carries the power count matched the pattern of the power files.
      - The count goes in power_count.txt.
 
+   * - comparator
+     - The offset of comparator and replica pair together, at the replica gate, was 7.3 mV sigma at ss_cold and 5.4 mV at ff_hot, set by the 2/0.15 latch nMOS and the 8/0.5 input pair.
+     - Input pair 96/0.5, latch nMOS and pMOS 16/0.3: 2.29 and 2.35 mV.
+   * - comparator
+     - With 16/0.5 latch nMOS and weak pMOS, both latch outputs fell below the buffer threshold before the latch resolved, so the SR latch passed through q = qb = 1 and decided in about 7 ns at ss_cold.
+     - pMOS 16/0.3 and a 4/0.5 tail, so the latch resolves first.
+   * - mixer
+     - The gm device had 0.097 V of Vds - Vdsat at ss_hot.
+     - Gm device 200/0.15 and switches 120/0.15 at the same current: 0.209 V.
+   * - mixer
+     - A single 2.86 um mirror finger lowered the gm current by 15 % through narrow-width threshold shift.
+     - The mirror diode as two 1.43 um fingers.
+   * - bias_gen
+     - The core current rose 36 % from 1.62 to 1.98 V at sf, -40 C, because the transconductor M2 at L = 0.15 has its drain on pb, which follows vdd.
+     - M2 drains through an nfet cascode MN4 whose gate sits one Vgs plus a resistor drop above nb; the reference now moves 2 to 4 %.
+   * - bias_gen
+     - With a 160 um cascode the operating point at ss_cold failed gmin stepping in 3 to 7 of 20 samples, because M2 fell into triode at low current.
+     - MN4 1280/0.5 and core pfets 5120/2.
+   * - trim_dac
+     - The series switches of the cells and of the replica mirrors sat in triode by construction, and the gate-level mirror left saturation at ff_hot.
+     - Each cell and mirror is switched at its gate, so no switch carries DAC current.
+   * - trim_dac
+     - The gate-switched cells settle more slowly, and with 3 cycles a code step the frontend search at ss_hot ended at codes 3 and 3 where the operating-point search gave 6 and 6.
+     - gm_cal waits 6 cycles a code step.
+   * - replica
+     - At ff_hot gm.R peaked at 2.03 near word 21 and then fell, through the pair's velocity saturation and output conductance, so one search always ended on a rail.
+     - R_rep of 0.4 RL unit (240 ohm) so the target is met at a lower current, with the DAC output ratio lowered to recentre the searches near codes 6 to 8.
+   * - lna
+     - The sense amplifier of the MB drain loop had a zero state (vb = 0, both drains at vdd) in which its inputs are equal, so an offset could hold it there (ff_cold, one sample in 20).
+     - The bottom unit of MB's divider is 3 % longer, so at equal drains the amplifier raises vb.
+   * - lna
+     - At word 0 the divider current exceeded the DAC's base current, so the zero state was the only solution, and the frontend's LNA stayed off at every corner.
+     - Dividers of 50 kohm units at W = 0.69 um, by four.
+   * - lna
+     - The sense amplifier's pfet pair at L = 2 needed 1.2 V of Vsg at ss_cold, so its tail source went into triode and the loop stalled with the LNA off.
+     - Pair 32/0.5 and tail mirror at L = 0.5 with lower Vsg.
+   * - lna_core layout
+     - The drawn DAC had widths of 40 and 52 where the schematic gave m = 40 and 52 of one unit.
+     - DAC members drawn as single-finger units, counted from the table.
+   * - lna_core layout
+     - The gate net ran the length of the 900 um wiring channel with 104 fF to ground, and S11 on the extracted core was -7.2 to -8.4 dB.
+     - The LNA, its feedback network and the bleed form one hand-placed block; gate on m4, 77 fF; S11 -10.4 to -12.9 dB.
+   * - lna_core layout
+     - The extracted netlist held 1390 devices, one for each finger, and calibration took 76 s a sample.
+     - Wide mirrors and the replica tail drawn in fewer, wider fingers, DAC units of W = 2 at half the count: 815 devices.
+   * - lna_core layout
+     - The kit's MIM array generator left the plates of its members unjoined, so LVS saw ten capacitors.
+     - Plates joined by the script's own m4 bus and m3 bridges.
+
 2. Bench traps
 ==============
 
-The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it.
+The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``echo`` with ``>`` or ``>>`` writes a file, which is how the decks hand the DFT window and the power count to their post scripts. A row with ``samples`` runs every sample whenever its bench runs, in parallel unless ``-j`` is given. Devices in the kit's pfet at a width per finger off the manufacturing grid leave the body contact off the grid in Magic's generator, so drawn fingers are 20 um wide. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it.
