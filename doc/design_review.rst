@@ -206,3 +206,53 @@ The table below covers the review of the first release's netlists and benches (R
      - On the extracted core M1's current and gm cannot be read.
      - The bleed's source (vbleed) and MB's source (vsb) are ports; M1's current is i(ld) + i(vbleed).
      - calibration and lna_mirror on the extracted core.
+
+4. Review of the second release's changes
+==========================================
+
+One reviewer with no part in the design read the specification, the plan and a note of the second release's changes (the LNA bias mirror and its drain loop, the bias generator's cascode, the trim DAC law, the replica load and the comparator), and worked cases by hand. The note understated some currents (the replica tail mirror ratio of 21 and the bias generator's output ratio), which N4 and N5 rest on; these two were checked against the simulated operating points. Figures in the fix column are from the schematic unless marked extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - N1
+     - serious, open
+     - M1's gate settles through RB against about 155 pF of Miller capacitance (0.77 us), and the drain loop's positive path through M1 stretches it to 1.2 to 3.3 us. A word change at done is still 10 to 18 % of M1's current off 1 us later.
+     - Open. gm_cal's code steps now wait 6 cycles and RF starts 1.2 us after done. frontend prints the gate at done and at the start of RF: it still moves 7 to 42 mV. Bypassing RB until shortly after done, or a smaller Cf, is the proposed fix.
+     - frontend gate_at_done_v and gate_at_rf_v at every corner; listed in signoff/pending as lna_bias_settling.
+   * - N2
+     - serious, open
+     - The 3 % divider offset that lifts vb out of the zero state is 9 mV against an amplifier offset sigma of 2.5 mV at 1.62 V, so about 140 ppm of parts would start with the LNA off.
+     - Open. A start-up that acts only while MB's drain sits near vdd, with equal dividers, is the proposed fix; a first try with an nfet pull-up gated from the bleed node broke the operating point in 3 to 5 of 20 samples.
+     - Listed in signoff/pending as lna_bias_startup_margin. 100 samples over the five corners leave the zero state.
+   * - N3
+     - moderate, open
+     - MB's own mismatch (2.4 to 2.8 % sigma), the amplifier offset through the divider and the 2 % systematic drain offset put mean plus 3 sigma of the LNA's bias error at 8.5 to 12.4 %.
+     - Open. 20 samples give 9.9 % at ff_cold. MB of 16 fingers or a divider by two are the proposed fixes.
+     - Own row lna_bias_error; listed in signoff/pending as lna_bias_budget.
+   * - N4
+     - not a fault
+     - From the note, the replica tail would carry only 143 uA and gm.R could not reach 2.
+     - The tail device is 21 times its diode, so the tail carries about 3 mA at the held word (calibration bench), and the searches end at codes 5 to 11.
+     - calibration at five corners with 20 samples.
+   * - N5
+     - not a fault
+     - From the note, the bias generator's core would take 8.3 mA and break the 50 mW limit.
+     - The simulated reference is 27 to 41 uA an output; supply power at tt is 36 to 37 mW.
+     - frontend power_mw at tt, row supply_power.
+   * - N6
+     - moderate
+     - frontend starts gm_cal 105 ns after power-up, against the rule of 10 us after vdd reaches 1.62 V, so the LNA settles from power-up inside the run.
+     - Kept: the run starts from an operating point at full supply, in which the bias generator is already settled (startup shows it within 0.1 % after 10 us). Settling of the LNA itself is N1.
+     - startup rows at every corner; frontend.
+   * - N7
+     - minor, open
+     - The new sense loop has no phase-margin row, and its crossover is set by parasitic poles (margin estimated at 48 to 82 degrees).
+     - Open. A power-up transient at each corner shows no ringing, but no loop-gain probe has been run.
+     - Listed in signoff/pending as lna_bias_loop_stability.

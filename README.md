@@ -17,38 +17,22 @@ TOLUMA is a receive front-end IP for UWB ranging anchors on SKY130. It covers IE
 
 ## 1. Results
 
-The figures below come from one run of the README's test command (`make check`, which runs `signoff run signoff/toluma.toml`) in a clean clone of commit 1c454f3, with an empty HOME. They are schematic figures: the xschem netlists with estimated wire loads and junction areas, on the kit's tt, ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C) and ff_cold (1.98 V, -40 °C) corners. The calibration rows give the range over 20 fixed-seed mismatch samples a corner, the other rows run without mismatch. No figure comes from an extracted layout or from the model yet. The rows marked (own) are the project's own rows; the others are the specification's.
+The second release adds the fifth locked corner ff_hot, corners and mismatch closed on the schematic, and the drawn LNA core. lna_core (lna, trim_dac and replica) is drawn by `layout/lna_core.tcl` and `signoff run signoff/lna_core.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the mirror row and the layout fault). Every bench of `signoff/toluma.toml` simulates the extracted lna_core; the other blocks are schematics.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| main_function_tt: conversion gain after calibration through gm_cal | ≥ 6 dB | 20.45 dB | – | – | – |
-| conversion_gain, RF 4.0 GHz, LO 3.5 GHz | ≥ 6 dB | 20.45 dB | 17.76 dB | 19.49 dB | 21.58 dB |
-| supply_power, calibrating / receiving | ≤ 50 mW at tt | 40.79 / 37.44 mW | 31.91 / 29.92 mW (printed) | 22.63 / 23.00 mW (printed) | 54.87 / 49.35 mW (printed) |
-| s11, worst from 3.1 to 4.8 GHz | ≤ -6 dB (≤ -10 dB at tt, stretch) | -13.51 dB | -13.97 dB | -15.86 dB | -10.26 dB |
-| stability_k, least from 0.1 to 20 GHz | ≥ 1 | 1.252 | 1.219 | 1.221 | 1.235 |
-| stability_delta, greatest from 0.1 to 20 GHz | ≤ 1 | 0.674 | 0.700 | 0.698 | 0.679 |
-| noise_figure, worst from 3.1 to 4.8 GHz | ≤ 6 dB (≤ 4.5 dB at tt, stretch) | 3.16 dB | 4.17 dB | 2.63 dB | 2.38 dB |
-| input_p1db at 4.0 GHz | ≥ -25 dBm | -20.40 dBm | -22.07 dBm | -22.93 dBm | -19.44 dBm |
-| gmr_calibrated, over 20 samples | ≤ 10 % | 0.00 to 2.87 % | 0.07 to 1.39 % | 0.09 to 6.56 % | 0.11 to 4.94 % |
-| gmr_untrimmed at the mid code, over 20 samples | printed | -4.3 to +2.2 % | -2.6 to +3.3 % | -19.4 to -7.8 % | +8.3 to +16.2 % |
-| samples with sat = 1 in the calibration bench | printed | 1 of 20 | 0 of 20 | 13 of 20 | 1 of 20 |
-| bias_startup, reference 10 us after a ramp over the on-state value | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| frontend codes a / b found by gm_cal | printed | 8 / 8 | 7 / 7 | 12 / 12 | 4 / 4 |
-| frontend_calibrated: done (own) | ≥ 1 | 1 | 1 | 1 | 1 |
-| frontend_unsaturated: sat (own) | ≤ 0 | 0 | 0 | 0 | 0 |
-| frontend_held_gmr: replica gm.R error at the held word (own) | ≤ 10 % | 0.41 % | 0.90 % | 1.29 % | 0.20 % |
-| frontend_gate_settling: RF start after done (own) | ≥ 1000 ns | 1049.8 ns | 1049.8 ns | 1049.8 ns | 1049.8 ns |
-| lna_drain_headroom: LNA drain while receiving (own, stretch) | ≥ 0.6 V | 1.143 V | 1.039 V | 1.015 V | 1.312 V |
-| lo_swing: LO at the mixer switches, one side peak to peak (own, stretch) | ≥ 0.45 V | 0.730 V | 0.666 V | 0.755 V | 0.849 V |
-| model_agreement and the five logic rows | see the specification | not built yet | | | |
+The last clean-clone run of the README's test command (commit ba4eccc, empty HOME, 36 minutes on 8 cores) ended with `signoff run signoff/toluma.toml` failing on two rows that were met on the schematic and missed on the extracted core: frontend_held_gmr (10.47 % at ss_hot, limit 10 %) and comparator_offset (3.95 mV sigma at ff_hot, limit 3.8 mV). Both now stand in `signoff/pending` with their figures. Every other transistor row and own row was met at the five corners in that run.
 
-All the rows that were run are met. The calibrating power at ff_cold (54.87 mW) is above 50 mW, but the specification states supply power at typical only. At ss_cold, 13 of 20 mismatch samples end a search on a rail: the held word still meets gmr_calibrated, but the trim range has little margin there (TOLUMA design review, section 2, finding R15).
+The table below gives S11, K and noise figure on the schematic (runs of `signoff sim --schematic`) and on the extracted lna_core (runs of `signoff sim`), worst over 3.1 to 4.8 GHz or 0.1 to 20 GHz.
 
-![S11 and noise figure of the LNA core after calibration at tt](doc/plots/lna_tt.png)
+| Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S11 (dB) | schematic | -14.21 | -11.40 | -13.2 | -12.4 | -12.0 |
+| S11 (dB) | extracted | -13.52 | -10.36 | -12.20 | -13.09 | -11.57 |
+| K, least | schematic | 1.30 | 1.29 | 1.27 | 1.23 | 1.37 |
+| K, least | extracted | 1.398 | 1.382 | 1.357 | 1.345 | 1.482 |
+| NF (dB) | schematic | 3.34 | 4.54 | 2.9 | 2.5 | 4.1 |
+| NF (dB) | extracted | 3.53 | 4.75 | 2.99 | 2.61 | 4.25 |
 
-The plot shows S11 and the noise figure of the LNA core, loaded by the mixer, after calibration at tt, from 3.1 to 4.8 GHz. It is a schematic figure, generated by `make record-curves`, which runs the sparams and noise benches at tt with `signoff sim` and plots them with `scripts/plots.py`; the dashed lines are the limits of -6 dB and 6 dB.
-
-Open rows, with their best figures and reasons, are listed in `signoff/pending`.
+The schematic S11, K and NF columns other than tt and ss_hot are rounded from one run of all five corners; the extracted figures are from one run of sparams and noise at commit 75ce253. Calibration on the schematic over 20 samples at each corner: no search on a rail, held gm.R within 4.8 % of target, LNA bias error at most 9.9 %. Open items, with their figures and reasons, are listed in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 2. Use
 
