@@ -25,14 +25,14 @@ The table below gives S11, K and noise figure on the schematic (runs of `signoff
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S11 (dB) | schematic | -14.21 | -11.40 | -13.2 | -12.4 | -12.0 |
+| S11 (dB) | schematic | -14.17 | -11.40 | -12.57 | -14.02 | -14.21 |
 | S11 (dB) | extracted | -13.52 | -10.36 | -12.20 | -13.09 | -11.57 |
-| K, least | schematic | 1.30 | 1.29 | 1.27 | 1.23 | 1.37 |
+| K, least | schematic | 1.291 | 1.255 | 1.270 | 1.234 | 1.367 |
 | K, least | extracted | 1.398 | 1.382 | 1.357 | 1.345 | 1.482 |
-| NF (dB) | schematic | 3.34 | 4.54 | 2.9 | 2.5 | 4.1 |
+| NF (dB) | schematic | 3.47 | 4.54 | 2.87 | 2.52 | 4.28 |
 | NF (dB) | extracted | 3.53 | 4.75 | 2.99 | 2.61 | 4.25 |
 
-The schematic S11, K and NF columns other than tt and ss_hot are rounded from one run of all five corners; the extracted figures are from one run of sparams and noise at commit 75ce253. Calibration on the schematic over 20 samples at each corner: no search on a rail, held gm.R within 4.8 % of target, LNA bias error at most 9.9 %. Open items, with their figures and reasons, are listed in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
+The schematic figures are from one run of sparams and noise at the five corners at commit 1e13bd8 (before the DAC units were halved); the extracted figures are from one run of sparams and noise at commit 75ce253. Calibration on the schematic over 20 samples at each corner: no search on a rail, held gm.R within 4.8 % of target, LNA bias error at most 9.9 %. Open items, with their figures and reasons, are listed in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 2. Use
 
