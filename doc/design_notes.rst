@@ -120,8 +120,11 @@ Each failure met while building the first and second releases is listed with its
    * - lna_core layout
      - The kit's MIM array generator left the plates of its members unjoined, so LVS saw ten capacitors.
      - Plates joined by the script's own m4 bus and m3 bridges.
+   * - lna
+     - The sense loop that holds MB's drain rang at about 40 MHz after a current step, with 8 degrees of phase margin at ss_hot and 19 to 33 degrees elsewhere (make record-loop-gain). A 30 uA amplifier tail put its crossover near MB's drain pole, which the DAC's wide pfet loads.
+     - Amplifier tail cut to 8 uA (MT 16/0.5), so the loop crosses over at 2.7 to 8 MHz with at least 64 degrees of margin.
 
 2. Bench traps
 ==============
 
-The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``echo`` with ``>`` or ``>>`` writes a file, which is how the decks hand the DFT window and the power count to their post scripts. A row with ``samples`` runs every sample whenever its bench runs, in parallel unless ``-j`` is given. Devices in the kit's pfet at a width per finger off the manufacturing grid leave the body contact off the grid in Magic's generator, so drawn fingers are 20 um wide. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it.
+The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``echo`` with ``>`` or ``>>`` writes a file, which is how the decks hand the DFT window and the power count to their post scripts. A row with ``samples`` runs every sample whenever its bench runs, in parallel unless ``-j`` is given. Devices in the kit's pfet at a width per finger off the manufacturing grid leave the body contact off the grid in Magic's generator, so drawn fingers are 20 um wide. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it. ``reset`` restores every source that ``alter`` changed, so a control section that runs ``alterparam`` and ``reset`` sets its sources again afterwards.

@@ -252,7 +252,7 @@ One reviewer with no part in the design read the specification, the plan and a n
      - Kept: the run starts from an operating point at full supply, in which the bias generator is already settled (startup shows it within 0.1 % after 10 us). Settling of the LNA itself is N1.
      - startup rows at every corner; frontend.
    * - N7
-     - minor, open
-     - The new sense loop has no phase-margin row, and its crossover is set by parasitic poles (margin estimated at 48 to 82 degrees).
-     - Open. A power-up transient at each corner shows no ringing, but no loop-gain probe has been run.
-     - Listed in signoff/pending as lna_bias_loop_stability.
+     - serious, fixed
+     - The sense loop had no phase-margin check. Estimated by hand at 48 to 82 degrees, the loop measured 8 degrees at ss_hot and 19 to 33 degrees at the other corners by double injection, with its crossover near MB's drain pole.
+     - Amplifier tail cut from 30 uA to 8 uA, which brings the crossover down to 2.7 to 8 MHz. Margin is now at least 64 degrees (ss_hot, code 8) at codes 2, 8 and 15 and five corners. The probe needs a break in the loop, so it runs on a schematic copy.
+     - make record-loop-gain, which fails under 45 degrees and did so with the 30 uA tail.
