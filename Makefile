@@ -20,7 +20,7 @@ LEAVES     := lna trim_dac replica lna_core mixer if_buffer lo_buffer bias_gen c
 NETLISTS   := $(LEAVES:%=$(NETDIR)/%.spice)
 
 .PHONY: all netlists rtl venv frontend test-logic test-measure signoff pending check clean \
-        records record-logic-fault record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves
+        records record-logic-fault record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves record-gate-settle
 all: netlists rtl venv
 
 # ------------------------------------------------------------------ python
@@ -91,7 +91,7 @@ record = mkdir -p $(RECORDS) build/records && \
 	  signoff sim --schematic $(CONFIG) $(2) $(3) $(4) --out build/records/$(1) 2>&1 | grep -E '^$(2) |rror'; } > $(RECORDS)/$(1).txt; \
 	cat $(RECORDS)/$(1).txt
 
-records: record-logic-fault record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves
+records: record-logic-fault record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves record-gate-settle
 
 record-optable: all
 	$(call record,record-optable,optable,--corner tt)
@@ -114,6 +114,9 @@ record-rrep: all
 
 record-dac-sweep: all
 	$(call record,record-dac-sweep,dac_sweep,--corner tt$(COMMA)ss_hot$(COMMA)ss_cold$(COMMA)ff_cold$(COMMA)ff_hot)
+
+record-gate-settle: all
+	$(call record,record-gate-settle,gate_settle,--corner tt$(COMMA)ss_hot$(COMMA)ss_cold$(COMMA)ff_cold$(COMMA)ff_hot,-j 2)
 
 # untrimmed gm.R against supply at the corners where it moved most
 record-supply: all

@@ -120,6 +120,9 @@ Each failure met while building the first and second releases is listed with its
    * - lna_core layout
      - The kit's MIM array generator left the plates of its members unjoined, so LVS saw ten capacitors.
      - Plates joined by the script's own m4 bus and m3 bridges.
+   * - lna
+     - After a word change M1's gate settled through RB (about 5 kohm) against Cf (10.8 pF) times the stage gain, about 155 pF, and the drain loop's positive path through M1 stretched that time constant. A step from code 7 to code 9 left M1's current 1 to 5 % off after 1 us, and within 1 % only after 1.06 to 1.80 us (gate_settle bench at the five corners, schematic).
+     - Cf of three units (5.4 pF) and RB of 0.69 um by 1 um (about 1 kohm): 0.27 to 0.54 us on the schematic (make record-gate-settle) and 0.29 to 0.60 us on the extracted core, where MB's current alone, which follows the DAC, needs up to 0.32 us. NF rises by 0.13 to 0.24 dB on the extracted core (sparams and noise at the five corners). A Cf of two units brought K at 0.1 GHz below 1 at ff_cold.
 
 2. Bench traps
 ==============

@@ -22,7 +22,7 @@ set devices {
     MTD.lna     pfet    16    0.5    4   1   xlna_pt      xlna_pt        vdd          vdd
     RL          res     5.73  9.27   5       out          ld
     RF          res     5.73  7.0    1       xlna_fb      out
-    RB          res     0.35  4      1       gate    xlna_vb
+    RB          res     0.69  1      1       gate    xlna_vb
     RD1.lna     res     0.69 110     1       i_lna        xlna_drain_1
     RD2.lna     res     0.69 110     1       xlna_drain_1 xlna_drain_2
     RD3.lna     res     0.69 110     1       xlna_drain_2 xlna_drain_sense
@@ -31,7 +31,7 @@ set devices {
     RO2         res     0.69 110     1       xlna_out_1   xlna_out_2
     RO3         res     0.69 110     1       xlna_out_2   xlna_out_sense
     RO4         res     0.69 110     1       xlna_out_sense vss
-    CF          mim    30    30      6       gate    xlna_fb
+    CF          mim    30    30      3       gate    xlna_fb
     CIN         mim    30    25      2       rf_g         gate
     CB          mim    30    30      1       xlna_vb      vss
     CO          mim    20    20      1       xlna_out_sense vss
@@ -657,21 +657,11 @@ via3 {*}[lrange $out_end 0 1]
 lassign $ring ring_x ring_y
 hbus m3 $ring_y 0.2 [expr {$ring_x - 0.2}] [expr {$vss_x + 0.2}]
 
-# CF: 2 x 3 units, top plates (gate) joined by a bus above the array, bottom
-# plates (xlna_fb) by m3 across the column gap
+# CF: one column of 3 units, top plates (gate) joined by a bus above it
 set cf_right [expr {$fb_x - 1.5}]
-lassign [place sky130_fd_pr__cap_mim_m3_1 [next_instance CF] [expr {$cf_right - 64.92}] [expr {$cin_y1 - 3.0}] top \
-    {w 30 l 30 nx 2 ny 3}] xc yc cf_x1 cf_y1 cf_x2 cf_y2
-set gap [expr {$cf_x1 + 33.06}]
-for {set r 0} {$r < 3} {incr r} {
-    set plate_top [expr {$cf_y2 - 0.6 - $r * 31.6}]
-    rect m3 [expr {$gap - 1.3}] [expr {$plate_top - 28.4}] [expr {$gap + 0.1}] [expr {$plate_top - 2.0}]
-}
-foreach column {0 1} {
-    set left [expr {$cf_x1 + $column * 33.06 + 0.4}]
-    rect m4 $left [expr {$cf_y2 - 0.5}] [expr {$left + 29.6}] [expr {$cf_y2 + 1.5}]
-}
-hbus m4 [expr {$cf_y2 + 1.0}] 0.5 [expr {$cf_x1 + 0.4}] [expr {$cf_x1 + 63.06}]
+lassign [place sky130_fd_pr__cap_mim_m3_1 [next_instance CF] [expr {$cf_right - 31.86}] [expr {$cin_y1 - 3.0}] top \
+    {w 30 l 30 nx 1 ny 3}] xc yc cf_x1 cf_y1 cf_x2 cf_y2
+rect m4 [expr {$cf_x1 + 0.4}] [expr {$cf_y2 - 0.5}] [expr {$cf_x1 + 30.0}] [expr {$cf_y2 + 1.5}]
 hbus m4 $fb_y 0.5 [expr {$cf_x2 - 0.52}] [expr {$fb_x + 0.25}]
 
 # gate spine: CF bus up to the top gate bus, over CIN's bottom plate strip

@@ -70,19 +70,19 @@ C {devices/lab_pin.sym} 2220 70 0 1 {name=l24 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2220 130 0 1 {name=l25 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2200 100 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {sets R' near 50 ohm} 2160 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 100 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 100 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 70 0 1 {name=l27 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 2540 130 0 1 {name=l28 sig_type=std_logic lab=fb}
-T {11p, X below Rf/2 at 0.1 GHz} 2480 145 0 0 0.2 0.2 {}
+T {5.4p: half the Miller load on RB, K above 1 down to 0.1 GHz} 2480 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CIN model=cap_mim_m3_1 W=30 L=25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l29 sig_type=std_logic lab=rf_g}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l30 sig_type=std_logic lab=gate}
 T {3p input coupling} 240 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 400 0 0 {name=RB W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 400 0 0 {name=RB W=0.69 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l31 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l32 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {5k, settles against Miller Cf} 560 445 0 0 0.2 0.2 {}
+T {about 1k: M1 settles in 0.6 us for about 0.25 dB of NF} 560 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 400 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 940 370 0 1 {name=l34 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 940 430 0 1 {name=l35 sig_type=std_logic lab=vss}
