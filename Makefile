@@ -21,7 +21,7 @@ NETLISTS   := $(LEAVES:%=$(NETDIR)/%.spice)
 
 .PHONY: all netlists rtl venv frontend test-logic test-measure signoff pending check clean \
         records record-logic-fault record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves \
-        record-loop-gain record-crossings-sparams record-crossings-noise record-crossings-startup record-crossings-frontend record-crossings-calibration
+        record-gate-settle record-loop-gain record-crossings-sparams record-crossings-noise record-crossings-startup record-crossings-frontend record-crossings-calibration
 all: netlists rtl venv
 
 # ------------------------------------------------------------------ python
@@ -92,7 +92,7 @@ record = mkdir -p $(RECORDS) build/records && \
 	  signoff sim --schematic $(CONFIG) $(2) $(3) $(4) --out build/records/$(1) 2>&1 | grep -E '^$(2) |rror'; } > $(RECORDS)/$(1).txt; \
 	cat $(RECORDS)/$(1).txt
 
-records: record-logic-fault record-loop-gain record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves
+records: record-logic-fault record-gate-settle record-loop-gain record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves
 
 record-optable: all
 	$(call record,record-optable,optable,--corner tt)
@@ -115,6 +115,9 @@ record-rrep: all
 
 record-dac-sweep: all
 	$(call record,record-dac-sweep,dac_sweep,--corner tt$(COMMA)ss_hot$(COMMA)ss_cold$(COMMA)ff_cold$(COMMA)ff_hot)
+
+record-gate-settle: all
+	$(call record,record-gate-settle,gate_settle,--corner tt$(COMMA)ss_hot$(COMMA)ss_cold$(COMMA)ff_cold$(COMMA)ff_hot,-j 2)
 
 # untrimmed gm.R against supply at the corners where it moved most
 record-supply: all
