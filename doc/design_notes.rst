@@ -124,8 +124,8 @@ Each failure met while building the first and second releases is listed with its
      - After a word change M1's gate settled through RB (about 5 kohm) against Cf (10.8 pF) times the stage gain, about 155 pF, and the drain loop's positive path through M1 stretched that time constant. A step from code 7 to code 9 left M1's current 1 to 5 % off after 1 us, and within 1 % only after 1.06 to 1.80 us (gate_settle bench at the five corners, schematic).
      - Cf of three units (5.4 pF) and RB of 0.69 um by 1 um (about 1 kohm): 0.27 to 0.54 us on the schematic (make record-gate-settle) and 0.29 to 0.60 us on the extracted core, where MB's current alone, which follows the DAC, needs up to 0.32 us. NF rises by 0.13 to 0.24 dB on the extracted core (sparams and noise at the five corners). A Cf of two units brought K at 0.1 GHz below 1 at ff_cold.
    * - lna
-     - The sense loop that holds MB's drain rang at about 40 MHz after a current step, with 8 degrees of phase margin at ss_hot and 19 to 33 degrees elsewhere (make record-loop-gain). A 30 uA amplifier tail put its crossover near MB's drain pole, which the DAC's wide pfet loads.
-     - Amplifier tail cut to 8 uA (MT 16/0.5), so the loop crosses over at 2.7 to 8 MHz with at least 64 degrees of margin.
+     - The sense loop that holds MB's drain rang at about 40 MHz after a current step, with 8 degrees of phase margin at ss_hot and 19 to 33 degrees elsewhere (make record-loop-gain, with RB of 5 kohm). vb carried only CB and MB's gate, so the loop crossed over near MB's drain pole, which the DAC's wide pfet loads.
+     - RB of 1 kohm puts the gate's Miller load on vb, which becomes the dominant pole: crossover 4 to 7 MHz and at least 68 degrees of margin at ss_hot. An 8 uA amplifier tail, tried first, gave 64 degrees with the old RB but slewed the gate so slowly that conversion gain at the ff_cold_reshigh crossing fell to 2.2 dB, so the tail stays at 30 uA.
 
 2. Bench traps
 ==============

@@ -222,10 +222,10 @@ One reviewer with no part in the design read the specification, the plan and a n
      - Fix
      - Test or run
    * - N1
-     - serious, open
+     - serious, fixed
      - M1's gate settles through RB against about 155 pF of Miller capacitance (0.77 us), and the drain loop's positive path through M1 stretches it to 1.2 to 3.3 us. A word change at done is still 10 to 18 % of M1's current off 1 us later.
-     - Open. gm_cal's code steps now wait 6 cycles and RF starts 1.2 us after done. frontend prints the gate at done and at the start of RF: it still moves 7 to 42 mV. Bypassing RB until shortly after done, or a smaller Cf, is the proposed fix.
-     - frontend gate_at_done_v and gate_at_rf_v at every corner; listed in signoff/pending as lna_bias_settling.
+     - Cf of 5.4 pF and RB of about 1 kohm cut RB times the Miller load by ten. After a step from code 7 to code 9, M1's current is within 1 % in 0.27 to 0.54 us on the schematic and 0.29 to 0.60 us on the extracted core. A smaller Cf brought K below 1 at 0.1 GHz at ff_cold.
+     - Own row lna_gate_settling (gate_settle bench, at most 1000 ns) at five corners on the extracted core; make record-gate-settle.
    * - N2
      - serious, open
      - The 3 % divider offset that lifts vb out of the zero state is 9 mV against an amplifier offset sigma of 2.5 mV at 1.62 V, so about 140 ppm of parts would start with the LNA off.
@@ -253,6 +253,6 @@ One reviewer with no part in the design read the specification, the plan and a n
      - startup rows at every corner; frontend.
    * - N7
      - serious, fixed
-     - The sense loop had no phase-margin check. Estimated by hand at 48 to 82 degrees, the loop measured 8 degrees at ss_hot and 19 to 33 degrees at the other corners by double injection, with its crossover near MB's drain pole.
-     - Amplifier tail cut from 30 uA to 8 uA, which brings the crossover down to 2.7 to 8 MHz. Margin is now at least 64 degrees (ss_hot, code 8) at codes 2, 8 and 15 and five corners. The probe needs a break in the loop, so it runs on a schematic copy.
-     - make record-loop-gain, which fails under 45 degrees and did so with the 30 uA tail.
+     - The sense loop had no phase-margin check. Estimated by hand at 48 to 82 degrees, the loop measured 8 degrees at ss_hot and 19 to 33 degrees at the other corners by double injection with RB of 5 kohm, because its crossover sat near MB's drain pole.
+     - The smaller RB of N1 puts the gate's Miller load on vb, which becomes the dominant pole. Margin is at least 68 degrees (ss_hot) at codes 2, 8 and 15 and five corners, with crossover at 4 to 7 MHz. The probe needs a break in the loop, so it runs on a schematic copy.
+     - make record-loop-gain, which fails under 45 degrees and did so with RB of 5 kohm.

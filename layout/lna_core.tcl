@@ -18,7 +18,7 @@ set devices {
     MA2         pfet    32    0.5    8   1   xlna_vb      xlna_out_sense xlna_amp_tail xlna_amp_tail
     MN1         nfet     8    2      2   1   xlna_amp_mirror xlna_amp_mirror vss        vss
     MN2         nfet     8    2      2   1   xlna_vb      xlna_amp_mirror vss          vss
-    MT.lna      pfet    16    0.5    4   1   xlna_amp_tail xlna_pt       vdd          vdd
+    MT.lna      pfet    64    0.5   16   1   xlna_amp_tail xlna_pt       vdd          vdd
     MTD.lna     pfet    16    0.5    4   1   xlna_pt      xlna_pt        vdd          vdd
     RL          res     5.73  9.27   5       out          ld
     RF          res     5.73  7.0    1       xlna_fb      out

@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 1240 1300 0 0 {name=l_MN2_g sig_type=std_logic lab=amp_m
 C {devices/lab_pin.sym} 1280 1330 0 1 {name=l_MN2_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1300 0 1 {name=l_MN2_b sig_type=std_logic lab=vss}
 T {} 1200 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MT L=0.5 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MT L=0.5 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1600 1270 0 1 {name=l_MT_s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 1300 0 0 {name=l_MT_g sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1600 1330 0 1 {name=l_MT_d sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 1600 1300 0 1 {name=l_MT_b sig_type=std_logic lab=vdd}
-T {8 uA tail: loop crossover below MB drain pole} 1520 1345 0 0 0.2 0.2 {}
+T {30 uA tail: slews the gate's Miller load} 1520 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 1300 0 0 {name=MTD L=0.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
