@@ -126,6 +126,9 @@ Each failure met while building the first and second releases is listed with its
    * - lna
      - The sense loop that holds MB's drain rang at about 40 MHz after a current step, with 8 degrees of phase margin at ss_hot and 19 to 33 degrees elsewhere (make record-loop-gain, with RB of 5 kohm). vb carried only CB and MB's gate, so the loop crossed over near MB's drain pole, which the DAC's wide pfet loads.
      - RB of 1 kohm puts the gate's Miller load on vb, which becomes the dominant pole: crossover 4 to 7 MHz and at least 68 degrees of margin at ss_hot. An 8 uA amplifier tail, tried first, gave 64 degrees with the old RB but slewed the gate so slowly that conversion gain at the ff_cold_reshigh crossing fell to 2.2 dB, so the tail stays at 30 uA.
+   * - lna
+     - The sense amplifier left the zero state (vb at 0 V, M1 and MB off) only by the 3 % divider step, 4.0 sigma of its own offset at ss_cold over 20 samples (make record-zero-state).
+     - Sense pair of 128/0.5 in place of 32/0.5: 5.0 sigma at ss_cold and 5.9 to 6.2 sigma at ss_hot and ff_hot. Loop margin at ss_hot falls from 68 to 54 degrees.
 
 2. Bench traps
 ==============

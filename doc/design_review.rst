@@ -227,10 +227,10 @@ One reviewer with no part in the design read the specification, the plan and a n
      - Cf of 5.4 pF and RB of about 1 kohm cut RB times the Miller load by ten. After a step from code 7 to code 9, M1's current is within 1 % in 0.27 to 0.54 us on the schematic and 0.29 to 0.60 us on the extracted core. A smaller Cf brought K below 1 at 0.1 GHz at ff_cold.
      - Own row lna_gate_settling (gate_settle bench, at most 1000 ns) at five corners on the extracted core; make record-gate-settle.
    * - N2
-     - serious, open
+     - serious, mitigated
      - The 3 % divider offset that lifts vb out of the zero state is 9 mV against an amplifier offset sigma of 2.5 mV at 1.62 V, so about 140 ppm of parts would start with the LNA off.
-     - Open. A start-up that acts only while MB's drain sits near vdd, with equal dividers, is the proposed fix; a first try with an nfet pull-up gated from the bleed node broke the operating point in 3 to 5 of 20 samples.
-     - Listed in signoff/pending as lna_bias_startup_margin. 100 samples over the five corners leave the zero state.
+     - Sense pair of four times the area (128/0.5). With vb held at 0 V and the word at code 8, the amplifier's pull-up current over 20 samples is 4.99 sigma from zero at ss_cold and 5.9 to 6.2 sigma at ss_hot and ff_hot, against 3.99 to 4.64 sigma with the old pair. The divider resistors' own mismatch (1.05 mV sigma at the amplifier input) is now a third of the total. A start-up that acts only while MB's drain sits near vdd would remove the zero state, and is not built; a first try with an nfet pull-up gated from the bleed node broke the operating point in 3 to 5 of 20 samples.
+     - make record-zero-state, which fails under 4.5 sigma and did so with the old pair (3.99 sigma at ss_cold).
    * - N3
      - moderate, open
      - MB's own mismatch (2.4 to 2.8 % sigma), the amplifier offset through the divider and the 2 % systematic drain offset put mean plus 3 sigma of the LNA's bias error at 8.5 to 12.4 %.

@@ -14,8 +14,8 @@ set devices {
     MBD         pfet    16    0.15   4   1   xlna_bleed   xlna_bleed     vdd          vdd
     MBL         pfet   480    0.15 120   6   out          xlna_bleed     vbleed       vbleed
     MK          nfet     6    2      3   3   xlna_pt      itrim          vss          vss
-    MA1         pfet    32    0.5    8   1   xlna_amp_mirror xlna_drain_sense xlna_amp_tail xlna_amp_tail
-    MA2         pfet    32    0.5    8   1   xlna_vb      xlna_out_sense xlna_amp_tail xlna_amp_tail
+    MA1         pfet   128    0.5   32   1   xlna_amp_mirror xlna_drain_sense xlna_amp_tail xlna_amp_tail
+    MA2         pfet   128    0.5   32   1   xlna_vb      xlna_out_sense xlna_amp_tail xlna_amp_tail
     MN1         nfet     8    2      2   1   xlna_amp_mirror xlna_amp_mirror vss        vss
     MN2         nfet     8    2      2   1   xlna_vb      xlna_amp_mirror vss          vss
     MT.lna      pfet    64    0.5   16   1   xlna_amp_tail xlna_pt       vdd          vdd

@@ -130,7 +130,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1000 0 0 {name=CO model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 2220 970 0 1 {name=l_co_t sig_type=std_logic lab=out_sense}
 C {devices/lab_pin.sym} 2220 1030 0 1 {name=l_co_b sig_type=std_logic lab=vss}
 T {keeps RF out of the sense} 2160 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MA1 L=0.5 W=32 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MA1 L=0.5 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 320 1270 0 1 {name=l_MA1_s sig_type=std_logic lab=amp_ta
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l_MA1_g sig_type=std_logic lab=drain_sense}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l_MA1_d sig_type=std_logic lab=amp_mirror}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l_MA1_b sig_type=std_logic lab=amp_tail}
-T {sense pair, wide for Vsg at ss_cold} 240 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MA2 L=0.5 W=32 nf=8 mult=1
+T {sense pair: area for offset well under the divider step} 240 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MA2 L=0.5 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
