@@ -5,7 +5,7 @@ TOLUMA design notes
 1. Design failures
 ==================
 
-Each failure met while building the first and second releases is listed with its cause and the fix taken. Figures are from the schematic at the corner named.
+Each failure met while building the first and second releases is listed with its cause and the fix taken. Figures are from the schematic at the corner named, unless a row gives them for the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +120,9 @@ Each failure met while building the first and second releases is listed with its
    * - lna_core layout
      - The kit's MIM array generator left the plates of its members unjoined, so LVS saw ten capacitors.
      - Plates joined by the script's own m4 bus and m3 bridges.
+   * - trim_dac
+     - The frontend bench on the extracted core held a gm.R 10.47 % off its target at ss_hot, because gm_cal probed the replica before it had settled. The L = 2 pfet mirrors put about 60 pF of gate on pbias against 1 to 2 mS of diode gm, so a code step settled with a time constant near 90 ns and gm.R still lagged by 5 to 20 % at the probe (schematic, ss_hot). After rep_en rose, MPR and MPG took about 150 ns to pull their gates down from vdd, so the first decision read gm.R at 2.18 where it settles near 2.37 and the straight search ended at code 8 (extracted, ss_hot). At ss_cold the 1 um cell gate switches ran near threshold and left a newly switched cell gate 4.5 mV below itrim 80 ns into a step (schematic).
+     - Pfet mirrors at L = 1 with the same W/L, a quarter of the gate area. At L = 1 the lower Vsd of MPL and MPG costs them current, so MPL is 2.4 % wider, which leaves the mirror row at code 0 unchanged, and MPG 1.8 % wider, which keeps MT's margin. Cell gate switches of 4 um. A code step now settles with a time constant near 20 ns (schematic, ss_hot), and the frontend bench on the extracted core holds gm.R within 1.46, 4.99, 3.77, 3.93 and 4.10 % at tt, ss_hot, ss_cold, ff_cold and ff_hot. MPL's least margin, at word 0, is 1.2 to 2.2 mV lower (schematic, make record-dac-sweep).
 
 2. Bench traps
 ==============

@@ -38,10 +38,10 @@ set devices {
 
     MI          nfet    40    2     20  20   itrim        itrim          vss          vss
     MC          nfet     8    2      4   4   xdac_pbias   itrim          vss          vss
-    MPD         pfet   960    2     12   1   xdac_pbias   xdac_pbias     vdd          vdd
-    MPL         pfet  4960    2     64   8   i_lna        xdac_pbias     vdd          vdd
-    MPR         pfet   680    2     10   1   i_tail       xdac_rep_gate  vdd          vdd
-    MPG         pfet   680    2     10   1   i_gate       xdac_rep_gate  vdd          vdd
+    MPD         pfet   480    1      6   1   xdac_pbias   xdac_pbias     vdd          vdd
+    MPL         pfet  2540    1     40   8   i_lna        xdac_pbias     vdd          vdd
+    MPR         pfet   340    1      5   1   i_tail       xdac_rep_gate  vdd          vdd
+    MPG         pfet   346    1      5   1   i_gate       xdac_rep_gate  vdd          vdd
     MSN         nfet     2    0.15   1   1   xdac_pbias   rep_en         xdac_rep_gate vss
     MSP         pfet     2    0.15   1   1   xdac_pbias   xdac_rep_en_n  xdac_rep_gate vdd
     MPU.dac     pfet     1    0.15   1   1   xdac_rep_gate rep_en        vdd          vdd
@@ -85,7 +85,7 @@ set devices {
 foreach {bit units} {code0 8 code1 16 code2 32 code3 64 half 4} {
     append devices "
     MC_$bit     nfet  [expr {2 * $units}]    2  $units $units   xdac_pbias    xdac_g_$bit    vss          vss
-    MS_$bit     nfet     1    0.15   1   1   itrim         xdac_on_$bit   xdac_g_$bit  vss
+    MS_$bit     nfet     4    0.15   1   1   itrim         xdac_on_$bit   xdac_g_$bit  vss
     MOFF_$bit   nfet     0.5  0.15   1   1   xdac_g_$bit   xdac_off_$bit  vss          vss
     MNA_$bit    nfet     0.5  0.15   1   1   xdac_off_$bit $bit           vss          vss
     MPA_$bit    pfet     1    0.15   1   1   xdac_off_$bit $bit           vdd          vdd

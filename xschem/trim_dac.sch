@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 1240 100 0 0 {name=l14 sig_type=std_logic lab=g_code0}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {8 units} 1200 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 100 0 0 {name=MS_code0 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1580 100 0 0 {name=MS_code0 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 600 400 0 0 {name=l38 sig_type=std_logic lab=g_code1}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {16 units} 560 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 400 0 0 {name=MS_code1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 400 0 0 {name=MS_code1 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 2520 400 0 0 {name=l62 sig_type=std_logic lab=g_code2}
 C {devices/lab_pin.sym} 2560 430 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2560 400 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {32 units} 2480 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MS_code2 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MS_code2 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1880 700 0 0 {name=l86 sig_type=std_logic lab=g_code3}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 700 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {64 units} 1840 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 700 0 0 {name=MS_code3 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2220 700 0 0 {name=MS_code3 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 1240 1000 0 0 {name=l110 sig_type=std_logic lab=g_half}
 C {devices/lab_pin.sym} 1280 1030 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1000 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {4 units} 1200 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 1000 0 0 {name=MS_half L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1580 1000 0 0 {name=MS_half L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 320 1270 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l130 sig_type=std_logic lab=off_half}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l131 sig_type=std_logic lab=on_half}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MPD L=2 W=960 nf=48 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 620 1300 0 0 {name=MPD L=1 W=480 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -288,8 +288,9 @@ C {devices/lab_pin.sym} 640 1270 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 1300 0 0 {name=l134 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1330 0 1 {name=l135 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1300 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {DAC output diode, L = 2 so the mirrors hold their ratio against vdd} 560 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=2 W=4960 nf=248 mult=1
+T {DAC output diode. L = 1 rather than 2 at the same W/L, so pbias carries a
+quarter of the gate area and settles within one code step of gm_cal} 560 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=1 W=2540 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -297,8 +298,9 @@ C {devices/lab_pin.sym} 960 1270 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l138 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l139 sig_type=std_logic lab=i_lna}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {5.2:1 into MB at 1:10} 880 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPR L=2 W=680 nf=34 mult=1
+T {5.2:1 into MB at 1:10, L = 1 with MPD. 2.4 % wider than the ratio, since at
+L = 1 its low Vsd costs that much current at word 0, where the mirror row reads it} 880 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPR L=1 W=340 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -306,8 +308,8 @@ C {devices/lab_pin.sym} 1280 1270 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1240 1300 0 0 {name=l142 sig_type=std_logic lab=rep_gate}
 C {devices/lab_pin.sym} 1280 1330 0 1 {name=l143 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1280 1300 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {0.71:1 to replica tail diode} 1200 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPG L=2 W=680 nf=34 mult=1
+T {0.71:1 to replica tail diode, L = 1 with MPD} 1200 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPG L=1 W=346 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -315,7 +317,8 @@ C {devices/lab_pin.sym} 1600 1270 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 1300 0 0 {name=l146 sig_type=std_logic lab=rep_gate}
 C {devices/lab_pin.sym} 1600 1330 0 1 {name=l147 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 1600 1300 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {1:1 to replica gate level} 1520 1345 0 0 0.2 0.2 {}
+T {1:1 to replica gate level. 1.8 % wider than MPR, because at L = 1 its lower
+Vsd costs current, and MT's margin at the top word with it} 1520 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 1300 0 0 {name=MNA_rep_en L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -409,3 +412,8 @@ T {Each cell is switched at its gate, so no switch carries DAC current and every
 mirror keeps its full Vds. MS_* joins a cell's gate to itrim and MOFF_* grounds it.} 40 2010 0 0 0.2 0.2 {}
 T {MPR and MPG are switched the same way by MSN, MSP and MPU, which leaves
 vdd - Vdsat of headroom to the replica gate level at every word.} 40 2080 0 0 0.2 0.2 {}
+T {W = 4 so the cell gate reaches itrim within a code step at ss_cold} 1520 145 0 0 0.2 0.2 {}
+T {W = 4 so the cell gate reaches itrim within a code step at ss_cold} 880 445 0 0 0.2 0.2 {}
+T {W = 4 so the cell gate reaches itrim within a code step at ss_cold} 240 745 0 0 0.2 0.2 {}
+T {W = 4 so the cell gate reaches itrim within a code step at ss_cold} 2160 745 0 0 0.2 0.2 {}
+T {W = 4 so the cell gate reaches itrim within a code step at ss_cold} 1520 1045 0 0 0.2 0.2 {}
