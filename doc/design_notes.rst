@@ -5,7 +5,7 @@ TOLUMA design notes
 1. Design failures
 ==================
 
-Each failure met while building the first and second releases is listed with its cause and the fix taken. Figures are from the schematic at the corner named.
+Each failure met while building the first and second releases is listed with its cause and the fix taken. Figures are from the schematic at the corner named, unless a row gives them for the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +129,11 @@ Each failure met while building the first and second releases is listed with its
    * - lna
      - The sense amplifier left the zero state (vb at 0 V, M1 and MB off) only by the 3 % divider step, 4.0 sigma of its own offset at ss_cold over 20 samples (make record-zero-state).
      - Sense pair of 128/0.5 in place of 32/0.5: 5.0 sigma at ss_cold and 5.9 to 6.2 sigma at ss_hot and ff_hot. Loop margin at ss_hot falls from 68 to 54 degrees.
+   * - trim_dac
+     - The frontend bench on the extracted core held a gm.R 10.47 % off its target at ss_hot, because gm_cal probed the replica before it had settled. The L = 2 pfet mirrors put about 60 pF of gate on pbias against 1 to 2 mS of diode gm, so a code step settled with a time constant near 90 ns and gm.R still lagged by 5 to 20 % at the probe (schematic, ss_hot). After rep_en rose, MPR and MPG took about 150 ns to pull their gates down from vdd, so the first decision read gm.R at 2.18 where it settles near 2.37 and the straight search ended at code 8 (extracted, ss_hot). At ss_cold the 1 um cell gate switches ran near threshold and left a newly switched cell gate 4.5 mV below itrim 80 ns into a step (schematic).
+     - Pfet mirrors at L = 1 with the same W/L, a quarter of the gate area. At L = 1 the lower Vsd of MPL and MPG costs them current, so MPL is 2.4 % wider, which leaves the mirror row at code 0 unchanged, and MPG 1.8 % wider, which keeps MT's margin. Cell gate switches of 4 um. A code step now settles with a time constant near 20 ns (schematic, ss_hot), and the frontend bench on the extracted core holds gm.R within 1.46, 4.99, 3.77, 3.93 and 4.10 % at tt, ss_hot, ss_cold, ff_cold and ff_hot. MPL's least margin, at word 0, is 1.2 to 2.2 mV lower (schematic, make record-dac-sweep).
 
 2. Bench traps
 ==============
 
-The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``echo`` with ``>`` or ``>>`` writes a file, which is how the decks hand the DFT window and the power count to their post scripts. A row with ``samples`` runs every sample whenever its bench runs, in parallel unless ``-j`` is given. Devices in the kit's pfet at a width per finger off the manufacturing grid leave the body contact off the grid in Magic's generator, so drawn fingers are 20 um wide. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it. ``reset`` restores every source that ``alter`` changed, so a control section that runs ``alterparam`` and ``reset`` sets its sources again afterwards.
+The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``echo`` with ``>`` or ``>>`` writes a file, which is how the decks hand the DFT window and the power count to their post scripts. A row with ``samples`` runs every sample whenever its bench runs, in parallel unless ``-j`` is given. Devices in the kit's pfet at a width per finger off the manufacturing grid leave the body contact off the grid in Magic's generator, so every drawn finger width is a multiple of the grid. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it. ``reset`` restores every source that ``alter`` changed, so a control section that runs ``alterparam`` and ``reset`` sets its sources again afterwards.
