@@ -113,8 +113,15 @@ record-rrep: all
 	sed -i '/^XRR[PN] /s/ L=$(RREP_L) / L=$(RREP_L85) /' build/rrep/lna_core.spice
 	$(call record,record-rrep,calibration,--corner tt --samples 0,-D netlist_dir=build/rrep)
 
+# signoff's summary line stops after 30 figures, so the margins come from the run logs
 record-dac-sweep: all
 	$(call record,record-dac-sweep,dac_sweep,--corner tt$(COMMA)ss_hot$(COMMA)ss_cold$(COMMA)ff_cold$(COMMA)ff_hot)
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
+	  echo "Vds - Vdsat in V, least over the 32 words, $$corner:"; \
+	  grep '^dac_margin_' build/records/record-dac-sweep/spec/dac_sweep/$$corner/run.log | sed 's/^/  /'; \
+	done >> $(RECORDS)/record-dac-sweep.txt
+	test "$$(grep -c 'dac_margin_min' $(RECORDS)/record-dac-sweep.txt)" -eq 5
+	grep 'dac_margin_min' $(RECORDS)/record-dac-sweep.txt
 
 record-gate-settle: all
 	$(call record,record-gate-settle,gate_settle,--corner tt$(COMMA)ss_hot$(COMMA)ss_cold$(COMMA)ff_cold$(COMMA)ff_hot,-j 2)
