@@ -48,12 +48,12 @@ set devices {
     MNA_rep_en  nfet     0.5  0.15   1   1   xdac_rep_en_n rep_en        vss          vss
     MPA_rep_en  pfet     1    0.15   1   1   xdac_rep_en_n rep_en        vdd          vdd
 
-    MRP         nfet    40    0.15  10   5   rep_p        rep_gn        xrep_tail    vss
-    MRN         nfet    40    0.15  10   5   rep_n        rep_gp        xrep_tail    vss
+    MRP         nfet    80    0.15  20  10   rep_p        rep_gn        xrep_tail    vss
+    MRN         nfet    80    0.15  20  10   rep_n        rep_gp        xrep_tail    vss
     PAIR_dummy  nfet     8    0.15   2   2   vss          vss            vss          vss
-    MT          nfet  3400    1     68  17   xrep_tail    i_tail         vss          vss
-    MTD         nfet   160    1      4   1   i_tail       i_tail         vss          vss
-    MD          nfet   144    1      3   1   xrep_dummy   i_tail         vss          vss
+    MT          nfet  4760    0.7  170  17   xrep_tail    i_tail         vss          vss
+    MTD         nfet   112    0.7    4   1   i_tail       i_tail         vss          vss
+    MD          nfet   100.8  0.7    3   1   xrep_dummy   i_tail         vss          vss
     MG          nfet     4    0.15   1   1   xrep_gdiode  xrep_gdiode    vss          vss
     MSI         nfet    32    4      4   1   istring      istring        vss          vss
     MSB         nfet    32    4      4   1   xrep_sg_bot  istring        vss          vss
@@ -65,10 +65,10 @@ set devices {
     MPS         pfet    60    0.5    6   1   xrep_pstring xrep_pstring   vdd          vdd
     MPSG        pfet   190    0.5    5   1   i_gate       xrep_pstring   vdd          vdd
     MPOFF       pfet     1    0.15   1   1   xrep_pstring xrep_on        vdd          vdd
-    RRP         res     5.73  9.27   5       rep_p        xrep_load_p
-    RRPT        res     5.73  9.27   5       xrep_load_p  vdd
-    RRN         res     5.73  9.27   5       rep_n        xrep_load_n
-    RRNT        res     5.73  9.27   5       xrep_load_n  vdd
+    RRP         res     5.73  9.27  10       rep_p        xrep_load_p
+    RRPT        res     5.73  9.27  10       xrep_load_p  vdd
+    RRN         res     5.73  9.27  10       rep_n        xrep_load_n
+    RRNT        res     5.73  9.27  10       xrep_load_n  vdd
     RG          res     1.41  1.6    1       xrep_gdiode  i_gate
     RSG1        res     5.73 19.5    1       xrep_g1      i_gate
     RSG2        res     5.73 19.5    1       xrep_gbot    xrep_g1
@@ -120,9 +120,10 @@ foreach {name out nGate pGate source nW pW pnf} {
 
 # ---------------------------------------------------------------- floorplan
 # Each name places the next unit of that device; rows face the routing channel
-# between them (row 1 below it, row 2 above it).
-set pair_row {PAIR_dummy MRP MRN MRP MRN MRP MRN MRP MRN MRP MRN PAIR_dummy}
-set resistor_row {RES_dummy RRP RRN RRPT RRNT RRP RRN RRPT RRNT RRP RRN RRPT RRNT RRP RRN RRPT RRNT RRP RRN RRPT RRNT RD1 RD2 RSG1 RSG2 RSK1 RSK2 RSK3 RSK4 RES_dummy}
+# between them (row 1 below it, row 2 above it). The replica pair and its loads
+# repeat in mirrored groups, so each side has the same centroid.
+set pair_row [concat PAIR_dummy [lrepeat 5 MRP MRN MRN MRP] PAIR_dummy]
+set resistor_row [concat RES_dummy [lrepeat 5 RRP RRN RRPT RRNT RRNT RRPT RRN RRP] RD1 RD2 RSG1 RSG2 RSK1 RSK2 RSK3 RSK4 RES_dummy]
 # The DAC mirror is one common-centroid array of single-finger units, in
 # dac_rows rows inside a ring of dummies.
 set dac_array {MI MC MK MC_code0 MC_code1 MC_code2 MC_code3 MC_half}

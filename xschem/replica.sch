@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 2560 70 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2520 100 0 0 {name=l30 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 2560 130 0 1 {name=l31 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 2560 100 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRP L=0.15 W=40 nf=10 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRP L=0.15 W=80 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -90,8 +90,9 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l33 sig_type=std_logic lab=rep_p}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l34 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {M1/8 at M1 density, gn drives rep_p} 240 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MRN L=0.15 W=40 nf=10 mult=1
+T {M1/4 at M1 density, gn drives rep_p.
+80 um, not 40, for the offset on drawn 4 um fingers} 240 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MRN L=0.15 W=80 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -99,28 +100,29 @@ C {devices/lab_pin.sym} 640 370 0 1 {name=l37 sig_type=std_logic lab=rep_n}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l38 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {M1/8 at M1 density, gp drives rep_n} 560 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 400 0 0 {name=RRP W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
+T {as MRP, gp drives rep_n} 560 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 400 0 0 {name=RRP W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=10}
 C {devices/lab_pin.sym} 940 370 0 1 {name=l41 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 940 430 0 1 {name=l42 sig_type=std_logic lab=rep_p}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {R_rep 0.4 RL unit, 240 ohm: gm*R_rep = k leaves} 880 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 2230 0 0 {name=RRPT W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
+T {R_rep 0.2 RL unit, 120 ohm, halved with the pair's gm:
+gm*R_rep = k leaves} 880 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2230 0 0 {name=RRPT W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=10}
 C {devices/lab_pin.sym} 300 2200 0 1 {name=l41t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 2260 0 1 {name=l42t sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 280 2230 0 0 {name=l43t sig_type=std_logic lab=vss}
 T {room below gm saturation at ff_hot} 240 2275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 400 0 0 {name=RRN W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
+C {sky130_fd_pr/res_high_po.sym} 1260 400 0 0 {name=RRN W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=10}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l44 sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l45 sig_type=std_logic lab=rep_n}
 C {devices/lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {as RRP} 1200 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 2230 0 0 {name=RRNT W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=5}
+C {sky130_fd_pr/res_high_po.sym} 620 2230 0 0 {name=RRNT W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=10}
 C {devices/lab_pin.sym} 620 2200 0 1 {name=l44t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 2260 0 1 {name=l45t sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 600 2230 0 0 {name=l46t sig_type=std_logic lab=vss}
 T {as RRPT} 560 2275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=MT L=1 W=3400 nf=340 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=MT L=0.7 W=4760 nf=850 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -128,8 +130,10 @@ C {devices/lab_pin.sym} 1600 370 0 1 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1560 400 0 0 {name=l48 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1600 430 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 400 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {21x tail diode, wide for a low Vdsat at the top word} 1520 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MTD L=1 W=160 nf=16 mult=1
+T {42x tail diode, W/L doubled with the pair, which stays at M1's density.
+L = 0.7, not 1, keeps the gate area on i_tail, so the tail
+still settles within gm_cal's 12 cycles after rep_en} 1520 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MTD L=0.7 W=112 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -137,7 +141,7 @@ C {devices/lab_pin.sym} 1920 370 0 1 {name=l51 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l52 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {tail diode, 1:21 with MT} 1840 445 0 0 0.2 0.2 {}
+T {tail diode, 1:42 with MT, at its L} 1840 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2220 400 0 0 {name=RG W=1.41 L=1.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2220 370 0 1 {name=l55 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l56 sig_type=std_logic lab=gdiode}
@@ -272,12 +276,12 @@ C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=RD1 W=5.73 L=9.27 model=res_
 C {devices/lab_pin.sym} 300 1270 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 1330 0 1 {name=l121 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {2 units, 6 R_rep} 240 1345 0 0 0.2 0.2 {}
+T {2 units, 10 R_rep} 240 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 1300 0 0 {name=RD2 W=5.73 L=9.27 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 1270 0 1 {name=l123 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l124 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 600 1300 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MD L=1 W=144 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=MD L=0.7 W=100.8 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -285,7 +289,7 @@ C {devices/lab_pin.sym} 960 1270 0 1 {name=l126 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l127 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l129 sig_type=std_logic lab=vss}
-T {0.9x tail diode, ref common mode with R_rep} 880 1345 0 0 0.2 0.2 {}
+T {0.9x tail diode, ref common mode with R_rep, at MT's L} 880 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=MNGT0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
