@@ -120,6 +120,9 @@ Each failure met while building the first and second releases is listed with its
    * - lna_core layout
      - The kit's MIM array generator left the plates of its members unjoined, so LVS saw ten capacitors.
      - Plates joined by the script's own m4 bus and m3 bridges.
+   * - replica
+     - On the extracted core the offset of comparator and replica pair together was 3.95 mV sigma at ff_hot and 3.92 mV at ss_cold (``signoff sim signoff/toluma.toml offset``, 20 samples), against 2.74 mV on the schematic at ff_hot. The 40/0.15 pair carried about 90 % of the variance, the comparator's input pair and latch nMOS the rest. Extraction gives each 4 um finger its own threshold draw, and the kit scales the draw of a narrow, short device up, so the pair's threshold sigma rose from 2.7 mV (one 40 um device) to 3.1 mV (ten fingers).
+     - Pair of 80/0.15 in the same 4 um fingers, with the tail current and the load conductance doubled, so the pair stays at M1's current density and gm.R is unchanged. The tail mirror moved to L = 0.7 (MT 4760, MTD 112, MD 100.8) so the gate area on i_tail, and with it the start after rep_en, stays as before. With 20 samples of ``signoff sim signoff/toluma.toml offset`` the offset is 2.58 mV at ff_hot and 2.59 mV at ss_cold extracted, and 2.04 and 2.05 mV on the schematic. Calibration current at tt, code 8, rises by 1.9 mA.
 
 2. Bench traps
 ==============
