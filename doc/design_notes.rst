@@ -132,6 +132,9 @@ Each failure met while building the first and second releases is listed with its
    * - trim_dac
      - The frontend bench on the extracted core held a gm.R 10.47 % off its target at ss_hot, because gm_cal probed the replica before it had settled. The L = 2 pfet mirrors put about 60 pF of gate on pbias against 1 to 2 mS of diode gm, so a code step settled with a time constant near 90 ns and gm.R still lagged by 5 to 20 % at the probe (schematic, ss_hot). After rep_en rose, MPR and MPG took about 150 ns to pull their gates down from vdd, so the first decision read gm.R at 2.18 where it settles near 2.37 and the straight search ended at code 8 (extracted, ss_hot). At ss_cold the 1 um cell gate switches ran near threshold and left a newly switched cell gate 4.5 mV below itrim 80 ns into a step (schematic).
      - Pfet mirrors at L = 1 with the same W/L, a quarter of the gate area. At L = 1 the lower Vsd of MPL and MPG costs them current, so MPL is 2.4 % wider, which leaves the mirror row at code 0 unchanged, and MPG 1.8 % wider, which keeps MT's margin. Cell gate switches of 4 um. A code step now settles with a time constant near 20 ns (schematic, ss_hot), and the frontend bench on the extracted core holds gm.R within 1.46, 4.99, 3.77, 3.93 and 4.10 % at tt, ss_hot, ss_cold, ff_cold and ff_hot. MPL's least margin, at word 0, is 1.2 to 2.2 mV lower (schematic, make record-dac-sweep).
+   * - replica
+     - On the extracted core the offset of comparator and replica pair together was 3.95 mV sigma at ff_hot and 3.92 mV at ss_cold (``signoff sim signoff/toluma.toml offset``, 20 samples), against 2.74 mV on the schematic at ff_hot. The 40/0.15 pair carried about 90 % of the variance, the comparator's input pair and latch nMOS the rest. Extraction gives each 4 um finger its own threshold draw, and the kit scales the draw of a narrow, short device up, so the pair's threshold sigma rose from 2.7 mV (one 40 um device) to 3.1 mV (ten fingers).
+     - Pair of 80/0.15 in the same 4 um fingers, with the tail current and the load conductance doubled, so the pair stays at M1's current density and gm.R is unchanged. The tail mirror moved to L = 0.7 (MT 4760, MTD 112, MD 100.8) so the gate area on i_tail, and with it the start after rep_en, stays as before. With 20 samples of ``signoff sim signoff/toluma.toml offset`` the offset is 2.58 mV at ff_hot and 2.59 mV at ss_cold extracted, and 2.04 and 2.05 mV on the schematic. Calibration current at tt, code 8, rises by 1.9 mA.
 
 2. Bench traps
 ==============
