@@ -5,7 +5,7 @@ TOLUMA operating points
 1. Typical corner
 =================
 
-The table gives the operating point of the main devices at tt (1.80 V, 27 °C) on the schematic, with the trim word at code 8, the replica on and swap low, and the LO inputs idle, so the mixer switches sit at the LO crossing. It was made by ``make record-optable`` (``signoff sim signoff/toluma.toml optable --corner tt``), whose output is kept in ``doc/records/record-optable.txt``. With swap low the replica gates carry +dV and -dV, so its two devices differ in current. The front-end draws 23.2 mA in this state.
+The table gives the operating point of the main devices at tt (1.80 V, 27 °C) on the schematic, with the trim word at code 8, the replica on and swap low, and the LO inputs idle, so the mixer switches sit at the LO crossing. It was made by ``make record-optable`` (``signoff sim signoff/toluma.toml optable --corner tt``), whose output is kept in ``doc/records/record-optable.txt``. With swap low the replica gates carry +dV and -dV, so its two devices differ in current. The front-end draws 23.2 mA in this state. These figures come from the record made at commit ab9957a, before the trim DAC's mirrors moved to L = 1, the replica pair to 80/0.15 and the LNA's gate network to 1 kohm and 5.4 pF, and have not been taken again since.
 
 .. list-table::
    :header-rows: 1
