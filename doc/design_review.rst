@@ -235,7 +235,7 @@ One reviewer with no part in the design read the specification, the plan and a n
      - moderate, open
      - MB's own mismatch (2.4 to 2.8 % sigma), the amplifier offset through the divider and the 2 % systematic drain offset put mean plus 3 sigma of the LNA's bias error at 8.5 to 12.4 %.
      - Open. 20 samples give 9.9 % at ff_cold. MB of 16 fingers or a divider by two are the proposed fixes.
-     - Own row lna_bias_error; listed in signoff/pending as lna_bias_budget.
+     - Own row lna_bias_error; listed in signoff/pending as toluma:spec:lna_bias_error.
    * - N4
      - not a fault
      - From the note, the replica tail would carry only 143 uA and gm.R could not reach 2.
