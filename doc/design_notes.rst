@@ -135,6 +135,9 @@ Each failure met while building the first and second releases is listed with its
    * - replica
      - On the extracted core the offset of comparator and replica pair together was 3.95 mV sigma at ff_hot and 3.92 mV at ss_cold (``signoff sim signoff/toluma.toml offset``, 20 samples), against 2.74 mV on the schematic at ff_hot. The 40/0.15 pair carried about 90 % of the variance, the comparator's input pair and latch nMOS the rest. Extraction gives each 4 um finger its own threshold draw, and the kit scales the draw of a narrow, short device up, so the pair's threshold sigma rose from 2.7 mV (one 40 um device) to 3.1 mV (ten fingers).
      - Pair of 80/0.15 in the same 4 um fingers, with the tail current and the load conductance doubled, so the pair stays at M1's current density and gm.R is unchanged. The tail mirror moved to L = 0.7 (MT 4760, MTD 112, MD 100.8) so the gate area on i_tail, and with it the start after rep_en, stays as before. With 20 samples of ``signoff sim signoff/toluma.toml offset`` the offset is 2.58 mV at ff_hot and 2.59 mV at ss_cold extracted, and 2.04 and 2.05 mV on the schematic. Calibration current at tt, code 8, rises by 1.9 mA.
+   * - replica
+     - At the crossing sf_cold the frontend's searches ended at codes 12 and 12 and held gm.R 19.98 % above its target, where the calibration bench's operating-point search gives 8 and 8 (``signoff sim --schematic records/crossings.toml frontend --corner sf_cold``). The swap gates between the gate string and the pair's gates were 1/0.15 nfet and 2/0.15 pfet. At 1.62 V and -40 C the gate level sits near 0.9 V, where the nfet is below threshold and the pfet, its body at vdd, barely above it, so each switch had 0.1 to 1 Mohm. The charge that the pair's gates take when rep_p and rep_n move after a code step came back with a time constant near 100 ns. At the decision of trial 12 the pair's gates were 60 mV apart where the string gave 73 mV, so the comparator saw 2 mV where the settled replica gives 27 mV. At ss_cold the first decision read the pair 55 mV off its settled value and the straight search ended at code 6 against 8 (frontend deck with the replica's nodes saved, schematic).
+     - Gate switches eight times wider, 8/0.15 nfet in two fingers and 16/0.15 pfet in four. At sf_cold and ss_cold every decision then sees the comparator input within 0.2 mV of that with switches twice as wide again. The frontend ends at 8 and 8 at sf_cold with held gm.R 0.84 % off on the schematic and 2.43 % off on the extracted core, and holds it within 1.01 to 3.61 % at the five locked corners, where only ss_cold moved, from 6 and 8 to 8 and 8 (schematic). At the crossings of ``make record-crossings-frontend`` it is within 4.28 %, and ss_cold_reslow moved from 7 and 8 to 8 and 8.
 
 2. Bench traps
 ==============

@@ -103,18 +103,18 @@ foreach {stage input} {rep_en rep_en swap swap} {
     MNB_$stage.r nfet    0.5  0.15   1   1   xrep_$second  xrep_$first    vss          vss
     MPB_$stage.r pfet    1    0.15   1   1   xrep_$second  xrep_$first    vdd          vdd"
 }
-foreach {name out nGate pGate source nW pW pnf} {
-    GT0 rep_gp straight crossed i_gate       1 2 1
-    GB0 rep_gn straight crossed xrep_gbot    1 2 1
-    GT1 rep_gn crossed  straight i_gate      1 2 1
-    GB1 rep_gp crossed  straight xrep_gbot   1 2 1
-    RT0 ref_p   straight crossed xrep_dummy   4 8 2
-    RB0 ref_n   straight crossed xrep_ref_bot 4 8 2
-    RT1 ref_n   crossed  straight xrep_dummy  4 8 2
-    RB1 ref_p   crossed  straight xrep_ref_bot 4 8 2
+foreach {name out nGate pGate source nW nnf pW pnf} {
+    GT0 rep_gp straight crossed i_gate        8 2 16 4
+    GB0 rep_gn straight crossed xrep_gbot     8 2 16 4
+    GT1 rep_gn crossed  straight i_gate       8 2 16 4
+    GB1 rep_gp crossed  straight xrep_gbot    8 2 16 4
+    RT0 ref_p   straight crossed xrep_dummy   4 1  8 2
+    RB0 ref_n   straight crossed xrep_ref_bot 4 1  8 2
+    RT1 ref_n   crossed  straight xrep_dummy  4 1  8 2
+    RB1 ref_p   crossed  straight xrep_ref_bot 4 1  8 2
 } {
     append devices "
-    MN$name     nfet    $nW   0.15   1   1   $out  xrep_$nGate  $source  vss
+    MN$name     nfet    $nW   0.15  $nnf 1   $out  xrep_$nGate  $source  vss
     MP$name     pfet    $pW   0.15  $pnf 1   $out  xrep_$pGate  $source  vdd"
 }
 

@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 920 1300 0 0 {name=l127 sig_type=std_logic lab=i_tail}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l129 sig_type=std_logic lab=vss}
 T {0.9x tail diode, ref common mode with R_rep, at MT's L} 880 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=MNGT0 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=MNGT0 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 1280 1270 0 1 {name=l130 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1240 1300 0 0 {name=l131 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 1280 1330 0 1 {name=l132 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 1280 1300 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPGT0 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1300 0 0 {name=MPGT0 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1600 1270 0 1 {name=l134 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 1560 1300 0 0 {name=l135 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 1600 1330 0 1 {name=l136 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1600 1300 0 1 {name=l137 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1300 0 0 {name=MNGB0 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1300 0 0 {name=MNGB0 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 1920 1270 0 1 {name=l138 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1880 1300 0 0 {name=l139 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 1920 1330 0 1 {name=l140 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 1920 1300 0 1 {name=l141 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1300 0 0 {name=MPGB0 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2220 1300 0 0 {name=MPGB0 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 2240 1270 0 1 {name=l142 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 2200 1300 0 0 {name=l143 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 2240 1330 0 1 {name=l144 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2240 1300 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 1300 0 0 {name=MNGT1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2540 1300 0 0 {name=MNGT1 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 2560 1270 0 1 {name=l146 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2520 1300 0 0 {name=l147 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 2560 1330 0 1 {name=l148 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 2560 1300 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=MPGT1 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=MPGT1 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 320 1570 0 1 {name=l150 sig_type=std_logic lab=i_gate}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l151 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 320 1630 0 1 {name=l152 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 320 1600 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1600 0 0 {name=MNGB1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 620 1600 0 0 {name=MNGB1 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 640 1570 0 1 {name=l154 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 600 1600 0 0 {name=l155 sig_type=std_logic lab=crossed}
 C {devices/lab_pin.sym} 640 1630 0 1 {name=l156 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 640 1600 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1600 0 0 {name=MPGB1 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 1600 0 0 {name=MPGB1 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -355,6 +355,8 @@ C {devices/lab_pin.sym} 920 1600 0 0 {name=l159 sig_type=std_logic lab=straight}
 C {devices/lab_pin.sym} 960 1630 0 1 {name=l160 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 960 1600 0 1 {name=l161 sig_type=std_logic lab=vdd}
 T {ref switches wide: the comparator's input current flows through them} 1200 1645 0 0 0.2 0.2 {}
+T {gate switches wide: at 1.62 V and -40 C both halves
+run near threshold at the gate level} 1240 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1600 0 0 {name=MNRT0 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
