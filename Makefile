@@ -244,9 +244,22 @@ test-measure: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
+# The configurations run side by side, so the drawn core's checks overlap the
+# whole circuit's benches, and each log is printed once both have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p $(BUILD)/signoff_logs
+	rm -f $(BUILD)/signoff_logs/*
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > $(BUILD)/signoff_logs/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/signoff_logs/$$name.status; } & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(BUILD)/signoff_logs/$$name.log; \
+	  test "$$(cat $(BUILD)/signoff_logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "------------------------------------------------------------------ signoff/pending"

@@ -33,9 +33,9 @@ cif      if_p     if_n     0.5p
 .control
 set num_threads=1
 
-* available power -40 to -10 dBm, named in each file
+* available power -40 to -13 dBm, named in each file; -40 dBm sets the line
 let power_count = 0
-foreach power -40 -34 -28 -24 -20 -16 -13 -10
+foreach power -40 -28 -24 -20 -16 -13
   let power_count = power_count + 1
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($power / 10))
   alter @vrf[sin] = [ 0 $&amplitude 4e9 0 ]

@@ -8,7 +8,7 @@ vcode3    code3_s   0  0
 vhalf     half_s    0  0
 vrep_en   rep_en_s  0  0
 vswap     swap_s    0  0
-vcmp_clk  cmp_clk_s 0  pulse(0 {vdd} 10n 100p 100p 9.9n 40n)
+vcmp_clk  cmp_clk_s 0  pulse(0 {vdd} 1n 100p 100p 9.9n 40n)
 
 rcode0    code0_s   code0    50
 rcode1    code1_s   code1    50

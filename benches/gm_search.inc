@@ -2,12 +2,16 @@
 * gm_search.inc  -  both gm.R searches with the transistor comparator
 * ------------------------------------------------------------------------------
 * The deck supplies DC sources vcode0..vcode3, vhalf, vrep_en and vswap, a pulse
-* source vcmp_clk whose first rising edge falls at 10 ns, and the comparator
+* source vcmp_clk whose first rising edge falls at 1 ns, and the comparator
 * output node dec. Each decision is one short transient from a fresh operating
 * point, so the replica starts settled and only the comparator moves.
 
 .control
 set num_threads=1
+
+* Every decision solves a fresh operating point. Newton from the initial guess
+* and gmin stepping both fail on this circuit, so source stepping is used at once.
+option noopiter gminsteps=0
 
 * search state lives in the const plot, which every later plot can read
 setplot const
@@ -40,7 +44,7 @@ while pass < 2
       let level = (floor(trial / 2^$bit) % 2) * search_vdd
       alter vcode$bit dc = $&level
     end
-    tran 20p 19.5n
+    tran 20p 10.5n
     let dec_end = v(dec)[length(v(dec)) - 1]
     set decision = 0
     if dec_end > search_vdd / 2

@@ -14,6 +14,10 @@ vtrip    cmp_ref_n ref_n    0
 
 .control
 set num_threads=1
+
+* Every decision solves a fresh operating point. Newton from the initial guess
+* and gmin stepping both fail on this circuit, so source stepping is used at once.
+option noopiter gminsteps=0
 setplot const
 let trip_straight = 0
 let trip_swapped = 0
@@ -57,14 +61,14 @@ while pass < 2
   end
 
   * ---------------------------------------------------------------- trip search
-  * 128 mV wide in 14 steps (8 uV), around the trip that the operating point gives
+  * 128 mV wide in 10 steps (0.125 mV), around the trip that the operating point gives
   let low = $start_text - 0.064
   let high = $start_text + 0.064
   let step = 0
-  while step < 14
+  while step < 10
     let middle = (low + high) / 2
     alter vtrip dc = $&middle
-    tran 20p 19.5n
+    tran 20p 10.5n
     let dec_end = v(dec)[length(v(dec)) - 1]
     set decision = 0
     if dec_end > $supply_text / 2

@@ -71,6 +71,12 @@ Each failure met while building the first and second releases is listed with its
    * - compression bench
      - The file that carries the power count matched the pattern of the power files.
      - The count goes in power_count.txt.
+   * - search benches
+     - A clean-clone run of CI took 71 minutes, most of it in the calibration and offset benches on the extracted core. Every comparator decision is a transient from a fresh operating point, and each cost about 14 s: Newton from the initial guess failed after 100 iterations and dynamic gmin stepping took about 430 more, and 500 of the 975 time points fell in the 10 ns before the clock edge, where the circuit sits at its operating point. The offset search also spent 14 steps to reach 8 uV.
+     - Source stepping at once (``option noopiter gminsteps=0``), which reaches the same operating point in 200 iterations, the clock edge at 1 ns with the decision still read 9.5 ns after it, and 10 steps of the offset search (0.125 mV at the comparator input). Calibration at ff_cold over 20 samples gives the same codes and figures to the fourth digit in 26.5 minutes of processor time against 47.5, with the machine more heavily loaded during the faster run, and two offset samples at ss_cold move by 0.011 and 0.021 mV (extracted core).
+   * - comparator
+     - Reading the decision 2 ns after the clock edge, in place of 9.5 ns, moved the offset of a sample at ss_cold from -0.72 to +5.22 mV. The clock edge kicks the summing nodes down from 1.41 to 0.77 V through the input pair's gates, because they sit on 143 kohm and about 30 fF, so the pair works near threshold and the latch resolves a 2 mV input only 4 to 5 ns after the edge (ss_cold, extracted core).
+     - Open. gm_cal holds the clock high for 20 ns and the benches read the decision 9.5 ns after the edge, so every decision has resolved. A summing capacitor of 10 by 10 um holds the nodes at 0.99 V and resolves 2 mV within 2 ns, but slows the summing network to about 30 ns against a trial of 120 ns, and is not built.
 
    * - comparator
      - The offset of comparator and replica pair together, at the replica gate, was 7.3 mV sigma at ss_cold and 5.4 mV at ff_hot, set by the 2/0.15 latch nMOS and the 8/0.5 input pair.

@@ -49,7 +49,7 @@ Two commands cover the project. Both build the netlists from xschem and gm_cal w
 | Command | What it does |
 |---|---|
 | `make frontend` | The main job: the whole front-end calibrates through gm_cal in ngspice's d_cosim and then receives, at typical. It prints conversion gain, power, the codes found and the checks of the receive state. |
-| `make check` | The test command: `signoff run` on each configuration in `signoff/`, the gm_cal test in Icarus, the tests of the measurement scripts, and the list of open items. |
+| `make check` | The test command: `signoff run` on each configuration in `signoff/` (side by side, each log printed whole once both end), the gm_cal test in Icarus, the tests of the measurement scripts, and the list of open items. |
 
 The sign-off tool `signoff` is needed and is not part of the project. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The tools used are ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make records` runs the recorded checks outside CI and writes them to `doc/records`.
 
