@@ -10,6 +10,7 @@
 .param t_rf      = 2.70u
 .param t_window  = 10n
 .param t_stop    = {t_rf + 2 * t_window}
+.param t_max     = 100p
 
 * the same times for the control section; the receive window t_rx to t_stop is
 * also the DFT window, which the deck hands to its post script
@@ -17,6 +18,7 @@
 .csparam t_rf    = {t_rf}
 .csparam t_rx    = {t_rf + t_window}
 .csparam t_stop  = {t_stop}
+.csparam t_max   = {t_max}
 
 * RF port: 4.0 GHz at -40 dBm available from 50 ohm
 .param f_rf      = 4e9
@@ -46,7 +48,13 @@ cif      if_p    if_n    0.5p
 
 * ------------------------------------------------------------------ logic
 * 50 MHz clock, reset and start through 50 ohm with 100 ps edges
-vclk     clk_src 0       pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+* The clock's high time is 0.37 ps longer than 9.9 ns, so that its falling edge
+* lies a whole number of maximum steps neither after its rising edge nor before
+* the next. Where it did, ngspice's steps summed to a point a few hundred ulps
+* short of the corner, the forced step of about 1e-21 s there never converged,
+* and the run stopped with a time step too small at 10 ps and 5 ps.
+.param t_skew    = 0.37p
+vclk     clk_src 0       pulse(0 {vdd} 10n 100p 100p {9.9n + t_skew} 20n)
 vrst     rst_src 0       pwl(0 0 {t_reset} 0 {t_reset + 100p} {vdd})
 vstart   start_src 0     pwl(0 0 {t_start} 0 {t_start + 100p} {vdd})
 rclk     clk_src clk     50
@@ -80,7 +88,7 @@ save v(if_p) v(if_n) v(rf_in) v(vdd) i(vdd) v(done) v(sat) v(cmp_clk) v(dec)
 +    v(code0) v(code1) v(code2) v(code3) v(half) v(xdut.lna_out) v(xdut.xchain.lo_p)
 +    v(xdut.xchain.lna_gate) v(xdut.xchain.rep_p) v(xdut.xchain.rep_n)
 +    v(xdut.xchain.rep_gp) v(xdut.xchain.rep_gn)
-tran 5p $&t_stop 0 100p
+tran 5p $&t_stop 0 $&t_max
 
 * calibration result
 meas tran t_done when v(done) = 0.9 rise = 1

@@ -135,6 +135,9 @@ Each failure met while building the first and second releases is listed with its
    * - replica
      - On the extracted core the offset of comparator and replica pair together was 3.95 mV sigma at ff_hot and 3.92 mV at ss_cold (``signoff sim signoff/toluma.toml offset``, 20 samples), against 2.74 mV on the schematic at ff_hot. The 40/0.15 pair carried about 90 % of the variance, the comparator's input pair and latch nMOS the rest. Extraction gives each 4 um finger its own threshold draw, and the kit scales the draw of a narrow, short device up, so the pair's threshold sigma rose from 2.7 mV (one 40 um device) to 3.1 mV (ten fingers).
      - Pair of 80/0.15 in the same 4 um fingers, with the tail current and the load conductance doubled, so the pair stays at M1's current density and gm.R is unchanged. The tail mirror moved to L = 0.7 (MT 4760, MTD 112, MD 100.8) so the gate area on i_tail, and with it the start after rep_en, stays as before. With 20 samples of ``signoff sim signoff/toluma.toml offset`` the offset is 2.58 mV at ff_hot and 2.59 mV at ss_cold extracted, and 2.04 and 2.05 mV on the schematic. Calibration current at tt, code 8, rises by 1.9 mA.
+   * - frontend bench
+     - With a maximum step of 10 ps or 5 ps the bench stopped at 540 or 400 ns with a time step too small, the trouble named at the supply branch or a bridge output. Where the circuit is quiet, the steps after a breakpoint grow in fixed ratios up to the maximum step, so the time points lie on a lattice anchored at that breakpoint. The clock's falling edge began exactly 10 ns after its rising edge, a whole number of steps on that lattice, and the steps summed to a point 1.9e-21 s short of the corner (about 280 ulps at 40 ns). ngspice then forced a step of that length, at which the capacitor companion conductances turn rounding noise into branch-current errors above abstol, so Newton never converged and every cut made it worse. The abort stayed with gear integration, with minbreak and with every XSPICE model taken out, and went away when the corner moved by 1e-17 s.
+     - The clock's high time is 9.9 ns plus 0.37 ps, so no corner of the logic sources lies a whole number of maximum steps after another. The bench completes at 100, 10 and 5 ps, and cg_db is 19.377, 19.386 and 19.371 dB at tt on the schematic (make record-fine-step, which fails when the gain at 5 ps is more than 0.1 dB from that at 100 ps).
 
 2. Bench traps
 ==============

@@ -174,8 +174,8 @@ The table below covers the review of the first release's netlists and benches (R
    * - R26
      - minor
      - The compression post accepted a missing power file, the DFT window was typed twice, benches ended references in a diode that was not the receiver's, and frontend aborted with a 5 ps maximum step.
-     - The decks hand the power count and the DFT window to their post scripts, which fail on any mismatch. Each reference ends in a copy of its receiver's own diode (benches/receivers.inc). The 5 ps abort is open: with a 5 ps maximum step frontend still stops at 400 ns with a time step too small at the trim DAC's rep_en inverter.
-     - Measurement tests (32 cases); the abort is listed in signoff/pending.
+     - The decks hand the power count and the DFT window to their post scripts, which fail on any mismatch. Each reference ends in a copy of its receiver's own diode (benches/receivers.inc). The clock of frontend falls 0.37 ps later, off the step lattice of its rising edge, so the bench completes at 10 ps and 5 ps maximum steps (design notes, section 1).
+     - Measurement tests (32 cases); ``make record-fine-step``.
    * - R27
      - minor
      - Beyond the locked corners K fell to 1.10 at ff, -40 °C, 1.98 V with res high, and power reached 57.8 mW at tt, 1.98 V, 125 °C.
