@@ -144,6 +144,9 @@ Each failure met while building the first and second releases is listed with its
    * - replica
      - At the crossing sf_cold the frontend's searches ended at codes 12 and 12 and held gm.R 19.98 % above its target, where the calibration bench's operating-point search gives 8 and 8 (``signoff sim --schematic records/crossings.toml frontend --corner sf_cold``). The swap gates between the gate string and the pair's gates were 1/0.15 nfet and 2/0.15 pfet. At 1.62 V and -40 C the gate level sits near 0.9 V, where the nfet is below threshold and the pfet, its body at vdd, barely above it, so each switch had 0.1 to 1 Mohm. The charge that the pair's gates take when rep_p and rep_n move after a code step came back with a time constant near 100 ns. At the decision of trial 12 the pair's gates were 60 mV apart where the string gave 73 mV, so the comparator saw 2 mV where the settled replica gives 27 mV. At ss_cold the first decision read the pair 55 mV off its settled value and the straight search ended at code 6 against 8 (frontend deck with the replica's nodes saved, schematic).
      - Gate switches eight times wider, 8/0.15 nfet in two fingers and 16/0.15 pfet in four. At sf_cold and ss_cold every decision then sees the comparator input within 0.2 mV of that with switches twice as wide again. The frontend ends at 8 and 8 at sf_cold with held gm.R 0.84 % off on the schematic and 2.43 % off on the extracted core, and holds it within 1.01 to 3.61 % at the five locked corners, where only ss_cold moved, from 6 and 8 to 8 and 8 (schematic). At the crossings of ``make record-crossings-frontend`` it is within 4.28 %, and ss_cold_reslow moved from 7 and 8 to 8 and 8.
+   * - frontend bench
+     - With a maximum step of 10 ps or 5 ps the bench stopped at 540 or 400 ns with a time step too small, the trouble named at the supply branch or a bridge output. Where the circuit is quiet, the steps after a breakpoint grow in fixed ratios up to the maximum step, so the time points lie on a lattice anchored at that breakpoint. The clock's falling edge began exactly 10 ns after its rising edge, a whole number of steps on that lattice, and the steps summed to a point 1.9e-21 s short of the corner (about 280 ulps at 40 ns). ngspice then forced a step of that length, at which the capacitor companion conductances turn rounding noise into branch-current errors above abstol, so Newton never converged and every cut made it worse. The abort stayed with gear integration, with minbreak and with every XSPICE model taken out, and went away when the corner moved by 1e-17 s.
+     - The clock's high time is 9.9 ns plus 0.37 ps, so no corner of the logic sources lies a whole number of maximum steps after another. The bench completes at 100, 10 and 5 ps, and cg_db is 19.377, 19.386 and 19.371 dB at tt on the schematic (make record-fine-step, which fails when the gain at 5 ps is more than 0.1 dB from that at 100 ps).
 
 2. Bench traps
 ==============
