@@ -3,13 +3,13 @@
 * ------------------------------------------------------------------------------
 * gm.R is the slope of the pair's output between +dV and -dV, which the swap
 * gives without moving the common mode. gm_search.inc must run first. The LNA's
-* bias error compares M1's current with ten times its mirror's, both from the
+* bias error compares M1's current with five times its mirror's, both from the
 * core's port currents, at the held word.
 
 .control
 setplot const
 let gmr_target = 2
-let lna_mirror_ratio = 10
+let lna_mirror_ratio = 5
 let gmr_word = held
 let gmr_pass = 0
 let gmr_held_error = 0

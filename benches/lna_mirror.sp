@@ -2,7 +2,7 @@ lna_core mirror ratio of M1 to MB at codes 0, 8 and 15
 * ------------------------------------------------------------------------------
 * lna_mirror.sp  -  LNA bias mirror ratio from port currents
 * ------------------------------------------------------------------------------
-* M1 draws i(vld) + i(vbl) and MB draws i(vmb); M1 has ten times MB's fingers.
+* M1 draws i(vld) + i(vbl) and MB draws i(vmb); M1 has five times MB's fingers.
 * The references of bias_gen are bench sources here, at their typical 53 uA.
 
 vdd      vdd      0        {vdd}
@@ -49,9 +49,9 @@ let ratio0 = (i(vld0) + i(vbl0)) / i(vmb0)
 let ratio8 = (i(vld8) + i(vbl8)) / i(vmb8)
 let ratio15 = (i(vld15) + i(vbl15)) / i(vmb15)
 echo "ratio at codes 0, 8, 15: $&ratio0 $&ratio8 $&ratio15"
-let e0 = abs(ratio0 / 10 - 1)
-let e8 = abs(ratio8 / 10 - 1)
-let e15 = abs(ratio15 / 10 - 1)
+let e0 = abs(ratio0 / 5 - 1)
+let e8 = abs(ratio8 / 5 - 1)
+let e15 = abs(ratio15 / 5 - 1)
 let mirror_error_pct = 100 * max(max(e0, e8), e15)
 print mirror_error_pct
 .endc

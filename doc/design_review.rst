@@ -124,7 +124,7 @@ The table below covers the review of the first release's netlists and benches (R
    * - R16
      - serious
      - The LNA bias mirror MB (one 4 um finger, 1:80) lies outside the calibration: sigma of M1's current 6 to 8 % after calibration, and MB at Vds = Vgs against M1 at 1.0 to 1.3 V moved the ratio by 8 to 33 % over the corners.
-     - MB of eight M1 fingers (1:10). A sense amplifier drives MB's gate so that MB's drain follows M1's drain (design notes, lna rows).
+     - MB of eight M1 fingers (1:10), sixteen (1:5) since N3. A sense amplifier drives MB's gate so that MB's drain follows M1's drain (design notes, lna rows).
      - calibration prints lna_bias_error_pct at the held word for every sample; own row lna_bias_error (at most 10 %), every corner and 20 samples.
    * - R17
      - serious
@@ -199,7 +199,7 @@ The table below covers the review of the first release's netlists and benches (R
    * - R31
      - moderate
      - MB of four fingers only halved the sigma of M1's current.
-     - Eight fingers (1:10), with the drain regulation of R16.
+     - Eight fingers (1:10), with the drain regulation of R16, and sixteen (1:5) since N3.
      - Own row lna_bias_error.
    * - R32
      - moderate
@@ -232,10 +232,10 @@ One reviewer with no part in the design read the specification, the plan and a n
      - Sense pair of four times the area (128/0.5). With vb held at 0 V and the word at code 8, the amplifier's pull-up current over 20 samples is 4.99 sigma from zero at ss_cold and 5.9 to 6.2 sigma at ss_hot and ff_hot, against 3.99 to 4.64 sigma with the old pair. The divider resistors' own mismatch (1.05 mV sigma at the amplifier input) is now a third of the total. A start-up that acts only while MB's drain sits near vdd would remove the zero state, and is not built; a first try with an nfet pull-up gated from the bleed node broke the operating point in 3 to 5 of 20 samples.
      - make record-zero-state, which fails under 4.5 sigma and did so with the old pair (3.99 sigma at ss_cold).
    * - N3
-     - moderate, open
-     - MB's own mismatch (2.4 to 2.8 % sigma), the amplifier offset through the divider and the 2 % systematic drain offset put mean plus 3 sigma of the LNA's bias error at 8.5 to 12.4 %.
-     - Open. 20 samples give 9.9 % at ff_cold. MB of 16 fingers or a divider by two are the proposed fixes.
-     - Own row lna_bias_error; listed in signoff/pending as toluma:spec:lna_bias_error.
+     - moderate, fixed
+     - MB's own mismatch (2.4 to 2.8 % sigma), the amplifier offset through the divider and the 2 % systematic drain offset put mean plus 3 sigma of the LNA's bias error at 8.5 to 12.4 %. On the extracted core 20 samples reached 10.24 % at ff_cold.
+     - MB of sixteen M1 fingers (64/0.15, 1:5), and the DAC's LNA output MPL doubled to 5080/1, so M1's current stays within 0.3 % at code 8. With 20 samples on the extracted core the bias error is at most 6.67 % at ff_cold and 5.15 % at ss_cold, and no search ends on a rail.
+     - Own row lna_bias_error (``signoff sim signoff/toluma.toml calibration --samples 20``, extracted); lna_mirror row of signoff/lna_core.toml.
    * - N4
      - not a fault
      - From the note, the replica tail would carry only 143 uA and gm.R could not reach 2.

@@ -8,7 +8,7 @@
 # Names taken twice in the schematics get .lna or .r (replica) here.
 set devices {
     M1          nfet   320    0.15  80   8   out          gate      vss          vss
-    MB          nfet    32    0.15   8   4   i_lna        xlna_vb        vsb          vss
+    MB          nfet    64    0.15  16   4   i_lna        xlna_vb        vsb          vss
     M1_dummy    nfet    32    0.15   8   8   vss          vss            vss          vss
     MBN         nfet     8    0.15   2   1   xlna_bleed   xlna_vb        vss          vss
     MBD         pfet    16    0.15   4   1   xlna_bleed   xlna_bleed     vdd          vdd
@@ -39,7 +39,7 @@ set devices {
     MI          nfet    40    2     20  20   itrim        itrim          vss          vss
     MC          nfet     8    2      4   4   xdac_pbias   itrim          vss          vss
     MPD         pfet   480    1      6   1   xdac_pbias   xdac_pbias     vdd          vdd
-    MPL         pfet  2540    1     40   8   i_lna        xdac_pbias     vdd          vdd
+    MPL         pfet  5080    1     80   8   i_lna        xdac_pbias     vdd          vdd
     MPR         pfet   340    1      5   1   i_tail       xdac_rep_gate  vdd          vdd
     MPG         pfet   346    1      5   1   i_gate       xdac_rep_gate  vdd          vdd
     MSN         nfet     2    0.15   1   1   xdac_pbias   rep_en         xdac_rep_gate vss

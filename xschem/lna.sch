@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {320u at 31 uA/um, 4u fingers} 240 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MB L=0.15 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MB L=0.15 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 640 70 0 1 {name=l5 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 600 100 0 0 {name=l6 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 640 130 0 1 {name=l7 sig_type=std_logic lab=vsb}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {eight M1 fingers, 1:10, drain regulated} 560 145 0 0 0.2 0.2 {}
+T {sixteen M1 fingers, 1:5, drain regulated} 560 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MBN L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

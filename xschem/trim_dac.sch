@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 640 1330 0 1 {name=l135 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 1300 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {DAC output diode. L = 1 rather than 2 at the same W/L, so pbias carries a
 quarter of the gate area and settles within one code step of gm_cal} 560 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=1 W=2540 nf=40 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 1300 0 0 {name=MPL L=1 W=5080 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 960 1270 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l138 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l139 sig_type=std_logic lab=i_lna}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {5.2:1 into MB at 1:10, L = 1 with MPD. 2.4 % wider than the ratio, since at
+T {10.3:1 into MB at 1:5, L = 1 with MPD. 2.4 % wider than the ratio, since at
 L = 1 its low Vsd costs that much current at word 0, where the mirror row reads it} 880 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPR L=1 W=340 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
