@@ -19,7 +19,7 @@ TOLUMA is a receive front-end IP for UWB ranging anchors on SKY130. It covers IE
 
 The second release adds the fifth locked corner ff_hot, corners and mismatch closed on the schematic and on the extracted core, and the drawn LNA core. lna_core (lna, trim_dac and replica) is drawn by `layout/lna_core.tcl`, and `signoff run signoff/lna_core.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the mirror row and the layout fault). Every bench of `signoff/toluma.toml` simulates the extracted lna_core, and the other blocks are simulated from their schematics. Nothing else is drawn.
 
-The table below gives the main figures of frontend and compression on the extracted lna_core, from one run of `signoff run signoff/toluma.toml` at commit 4fadaa7. In the clean-clone run of the test command at commit e6f23da (extracted lna_core, 20 mismatch samples at each corner), no calibration search ended on a rail, the calibrated gm.R was within 5.97 % of its target, and the offset of comparator and replica pair was 2.32 mV sigma at ss_cold and 2.29 mV at ff_hot. The LNA's own bias error reached 10.24 % in one sample at ff_cold against its 10 % row. With MB widened to sixteen of M1's fingers (1:5), 20 samples on the extracted core give at most 6.67 % at ff_cold and 5.15 % at ss_cold (`signoff sim signoff/toluma.toml calibration --corner ff_cold,ss_cold --samples 20`).
+The table below gives the main figures of frontend and compression on the extracted lna_core, from one run of `signoff run signoff/toluma.toml` at commit 4fadaa7. In the clean-clone run of the test command at commit e6f23da (extracted lna_core, 20 mismatch samples at each corner), no calibration search ended on a rail, the calibrated gm.R was within 5.97 % of its target, and the offset of comparator and replica pair was 2.32 mV sigma at ss_cold and 2.29 mV at ff_hot. The LNA's own bias error reached 10.24 % in one sample at ff_cold against its 10 % row. With MB widened to sixteen of M1's fingers (1:5), 20 samples on the extracted core give at most 6.67 % at ff_cold, 5.15 % at ss_cold and 3.62 % at ff_hot (`signoff sim signoff/toluma.toml calibration --corner C --samples 20`).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
