@@ -58,7 +58,7 @@ Each failure met while building the first and second releases is listed with its
      - 12 cycles of wait after rep_en or swap changes, 3 after each code step.
    * - lna
      - A bias mirror MB of one 4 um finger at Vds = Vgs, against M1 at 1.0 to 1.4 V, carried 6 to 8 % sigma of M1's current and a DIBL ratio error of 8 to 33 % that the calibration cannot see (findings R16 and R31).
-     - MB of eight M1 fingers (1:10) with its drain held at M1's drain level.
+     - MB of eight M1 fingers (1:10) with its drain held at M1's drain level, since widened to sixteen (see the last lna row).
    * - lna
      - An nfet follower that lifted MB's drain above its gate needed 0.7 V with body effect, so the DAC's LNA mirror went into triode at 1.62 V (MB drain at 1.57 V, ss_cold).
      - Replaced, see the next row.
@@ -147,6 +147,9 @@ Each failure met while building the first and second releases is listed with its
    * - frontend bench
      - With a maximum step of 10 ps or 5 ps the bench stopped at 540 or 400 ns with a time step too small, the trouble named at the supply branch or a bridge output. Where the circuit is quiet, the steps after a breakpoint grow in fixed ratios up to the maximum step, so the time points lie on a lattice anchored at that breakpoint. The clock's falling edge began exactly 10 ns after its rising edge, a whole number of steps on that lattice, and the steps summed to a point 1.9e-21 s short of the corner (about 280 ulps at 40 ns). ngspice then forced a step of that length, at which the capacitor companion conductances turn rounding noise into branch-current errors above abstol, so Newton never converged and every cut made it worse. The abort stayed with gear integration, with minbreak and with every XSPICE model taken out, and went away when the corner moved by 1e-17 s.
      - The clock's high time is 9.9 ns plus 0.37 ps, so no corner of the logic sources lies a whole number of maximum steps after another. The bench completes at 100, 10 and 5 ps, and cg_db is 19.377, 19.386 and 19.371 dB at tt on the schematic (make record-fine-step, which fails when the gain at 5 ps is more than 0.1 dB from that at 100 ps).
+   * - lna
+     - The LNA's own bias error reached 10.24 % at ff_cold in one of 20 samples on the extracted core, against its 10 % row. MB's own mismatch, 2.4 to 2.8 % sigma with eight fingers, carried most of the spread, ahead of the sense amplifier's offset through the divider.
+     - MB of sixteen M1 fingers (64/0.15, 1:5), four in the middle of each M1 row, and MPL doubled to 5080/1, so MB's current doubles while vb, and with it the bleed, stays. M1's current at code 8 rises by 0.3 % at tt, because the 6 uA of MB's drain divider now costs M1 five times that rather than ten (lna_mirror bench, schematic). With 20 samples on the extracted core the bias error is at most 6.67 % at ff_cold, 5.15 % at ss_cold and 3.62 % at ff_hot, and the lna_mirror row reads at most 4.63 % (ff_cold, code 0) against 4.97 % before. pbias carries 69 % more gate area, and the frontend bench on the extracted core holds gm.R within 2.09 % at tt and 4.19 % at ss_hot. MPL's least margin, at word 0, rises by 2.8 to 5.2 mV to at least 23.5 mV (ss_hot), and every DAC device stays saturated (make record-dac-sweep).
 
 2. Bench traps
 ==============
