@@ -19,28 +19,32 @@ TOLUMA is a receive front-end IP for UWB ranging anchors on SKY130. It covers IE
 
 The second release adds the fifth locked corner ff_hot, corners and mismatch closed on the schematic and on the extracted core, and the drawn LNA core. lna_core (lna, trim_dac and replica) is drawn by `layout/lna_core.tcl`, and `signoff run signoff/lna_core.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the mirror row and the layout fault). Every bench of `signoff/toluma.toml` simulates the extracted lna_core, and the other blocks are simulated from their schematics. Nothing else is drawn.
 
-The table below gives the main figures of frontend and compression on the extracted lna_core, from one run of `signoff run signoff/toluma.toml` at commit 4fadaa7. In the clean-clone run of the test command at commit e6f23da (extracted lna_core, 20 mismatch samples at each corner), no calibration search ended on a rail, the calibrated gm.R was within 5.97 % of its target, and the offset of comparator and replica pair was 2.32 mV sigma at ss_cold and 2.29 mV at ff_hot. The LNA's own bias error reached 10.24 % in one sample at ff_cold against its 10 % row. With MB widened to sixteen of M1's fingers (1:5), 20 samples on the extracted core give at most 6.67 % at ff_cold, 5.15 % at ss_cold and 3.62 % at ff_hot (`signoff sim signoff/toluma.toml calibration --corner C --samples 20`).
+The table below gives the main figures on the extracted lna_core, from one run of `make signoff` at commit 1db1a06 (`signoff run signoff/toluma.toml`, 20 mismatch samples for each calibration and offset row). No calibration search ended on a rail. The offset of comparator and replica pair, referred to the replica gate, was 2.82 mV sigma at ss_cold and 2.88 mV at ff_hot over 20 samples (at most 3.8 mV).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | 18.92 | 16.77 | 18.02 | 21.32 | 14.20 | at least 6 |
-| Supply power, calibration and receive (mW) | 29.3, 28.6 | 26.4, 25.9 | 17.9, 19.8 | 32.4, 32.7 | 38.6, 37.7 | at most 50 |
-| Held gm.R error (%) | 2.44 | 1.14 | 1.10 | 2.47 | 2.83 | at most 10 |
-| LNA drain while receiving (V) | 1.32 | 1.16 | 1.14 | 1.54 | 1.08 | at least 0.25 |
-| Input P1dB (dBm) | -19.96 | -19.88 | -21.68 | -22.29 | -19.20 | at least -25 |
+| Conversion gain (dB) | 18.94 | 17.06 | 17.83 | 21.36 | 14.20 | at least 6 |
+| Supply power, calibration and receive (mW) | 30.3, 29.8 | 27.9, 28.0 | 17.3, 20.1 | 33.8, 33.8 | 40.0, 39.5 | at most 50 |
+| Held gm.R error in frontend (%) | 2.10 | 4.18 | 2.70 | 2.53 | 3.08 | at most 10 |
+| Calibrated gm.R error, worst of 20 samples (%) | 3.79 | 5.22 | 3.62 | 4.75 | 2.38 | at most 10 |
+| LNA bias error, worst of 20 samples (%) | 5.66 | 4.81 | 6.70 | 8.05 | 4.47 | at most 10 |
+| LNA drain while receiving (V) | 1.32 | 1.14 | 1.16 | 1.54 | 1.08 | at least 0.25 |
+| Input P1dB (dBm) | -19.96 | -19.88 | -21.69 | -22.29 | -19.19 | at least -25 |
+| Gate settling after a word step (ns) | 318 | 351 | 441 | 315 | 258 | at most 1000 |
+| Reference current (uA) | 41.7 | 46.9 | 28.6 | 27.0 | 62.5 | 20 to 100 |
 
-S11, K and noise figure are given below on the schematic (`signoff sim --schematic`) and on the extracted lna_core (`signoff sim`), worst over 3.1 to 4.8 GHz, or over 0.1 to 20 GHz for K. Both are from one run of sparams and noise at the five corners at commit 0c6d75a, which differs from the present design only in the replica.
+S11, K and noise figure are given below on the schematic (`signoff sim --schematic signoff/toluma.toml sparams noise` at the five corners, at commit 1db1a06) and on the extracted lna_core (the `make signoff` run above), worst over 3.1 to 4.8 GHz, or over 0.1 to 20 GHz for K.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S11 (dB) | schematic | -15.75 | -11.68 | -13.86 | -12.97 | -15.76 |
-| S11 (dB) | extracted | -15.13 | -11.43 | -13.46 | -13.13 | -13.11 |
-| K, least | schematic | 1.285 | 1.382 | 1.365 | 1.147 | 1.217 |
-| K, least | extracted | 1.311 | 1.397 | 1.376 | 1.179 | 1.282 |
-| NF (dB) | schematic | 3.72 | 4.94 | 3.08 | 2.78 | 4.58 |
-| NF (dB) | extracted | 3.70 | 4.86 | 3.11 | 2.83 | 4.55 |
+| S11 (dB) | schematic | -15.78 | -12.55 | -14.65 | -12.91 | -15.77 |
+| S11 (dB) | extracted | -15.08 | -11.46 | -13.50 | -13.05 | -12.45 |
+| K, least | schematic | 1.295 | 1.352 | 1.342 | 1.156 | 1.233 |
+| K, least | extracted | 1.319 | 1.403 | 1.381 | 1.187 | 1.278 |
+| NF (dB) | schematic | 3.72 | 4.80 | 3.03 | 2.77 | 4.58 |
+| NF (dB) | extracted | 3.70 | 4.86 | 3.11 | 2.83 | 4.48 |
 
-The crossings of the specified ranges that the locked corners leave out are run once on the schematic by `make record-crossings`, and their results are kept in `doc/records`. At ff_cold with res high the constant-gm reference falls to 17 uA, under the 20 uA floor of the own row startup_current, while the front-end's rows are met there. The LNA's bias loop is probed by `make record-loop-gain` (at least 54 degrees of phase margin, schematic), its start from the zero state by `make record-zero-state`, and its settling after a word step by the own row lna_gate_settling. Open items, with their figures and reasons, are listed in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
+The crossings of the specified ranges that the locked corners leave out are run once on the schematic by `make record-crossings`, and their results are kept in `doc/records`. At ff_cold with res high the constant-gm reference falls to 17 uA, under the 20 uA floor of the own row startup_current, while the front-end's rows are met there. The LNA's bias loop is probed by `make record-loop-gain` (at least 64 degrees of phase margin, schematic), its start from the zero state by `make record-zero-state`, and its settling after a word step by the own row lna_gate_settling. Open items, with their figures and reasons, are listed in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 2. Use
 
