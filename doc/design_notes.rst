@@ -149,7 +149,7 @@ Each failure met while building the first and second releases is listed with its
      - The clock's high time is 9.9 ns plus 0.37 ps, so no corner of the logic sources lies a whole number of maximum steps after another. The bench completes at 100, 10 and 5 ps, and cg_db is 19.377, 19.386 and 19.371 dB at tt on the schematic (make record-fine-step, which fails when the gain at 5 ps is more than 0.1 dB from that at 100 ps).
    * - lna
      - The LNA's own bias error reached 10.24 % at ff_cold in one of 20 samples on the extracted core, against its 10 % row. MB's own mismatch, 2.4 to 2.8 % sigma with eight fingers, carried most of the spread, ahead of the sense amplifier's offset through the divider.
-     - MB of sixteen M1 fingers (64/0.15, 1:5), four in the middle of each M1 row, and MPL doubled to 5080/1, so MB's current doubles while vb, and with it the bleed, stays. M1's current at code 8 rises by 0.3 % at tt, because the 6 uA of MB's drain divider now costs M1 five times that rather than ten (lna_mirror bench, schematic). With 20 samples on the extracted core the bias error is at most 6.67 % at ff_cold, 5.15 % at ss_cold and 3.62 % at ff_hot, and the lna_mirror row reads at most 4.63 % (ff_cold, code 0) against 4.97 % before. pbias carries 69 % more gate area, and the frontend bench on the extracted core holds gm.R within 2.09 % at tt and 4.19 % at ss_hot. MPL's least margin, at word 0, rises by 2.8 to 5.2 mV to at least 23.5 mV (ss_hot), and every DAC device stays saturated (make record-dac-sweep).
+     - MB of sixteen M1 fingers (64/0.15, 1:5), four in the middle of each M1 row, and MPL doubled to 5080/1, so MB's current doubles while vb, and with it the bleed, stays. M1's current at code 8 rises by 0.3 % at tt, because the 6 uA of MB's drain divider now costs M1 five times that rather than ten (lna_mirror bench, schematic). With 20 samples on the extracted core the bias error is at most 5.66, 4.81, 6.70, 8.05 and 4.47 % at tt, ss_hot, ss_cold, ff_cold and ff_hot (``make signoff`` at commit 1db1a06, with the wider replica gate switches too), and the lna_mirror row reads at most 4.63 % (ff_cold, code 0) against 4.97 % before. pbias carries 69 % more gate area, and the frontend bench on the extracted core holds gm.R within 2.09 % at tt and 4.19 % at ss_hot. MPL's least margin, at word 0, rises by 2.8 to 5.2 mV to at least 23.5 mV (ss_hot), and every DAC device stays saturated (make record-dac-sweep).
 
 2. Bench traps
 ==============

@@ -234,7 +234,7 @@ One reviewer with no part in the design read the specification, the plan and a n
    * - N3
      - moderate, fixed
      - MB's own mismatch (2.4 to 2.8 % sigma), the amplifier offset through the divider and the 2 % systematic drain offset put mean plus 3 sigma of the LNA's bias error at 8.5 to 12.4 %. On the extracted core 20 samples reached 10.24 % at ff_cold.
-     - MB of sixteen M1 fingers (64/0.15, 1:5), and the DAC's LNA output MPL doubled to 5080/1, so M1's current stays within 0.3 % at code 8. With 20 samples on the extracted core the bias error is at most 6.67 % at ff_cold, 5.15 % at ss_cold and 3.62 % at ff_hot, and no search ends on a rail.
+     - MB of sixteen M1 fingers (64/0.15, 1:5), and the DAC's LNA output MPL doubled to 5080/1, so M1's current stays within 0.3 % at code 8. With 20 samples on the extracted core the bias error is at most 5.66, 4.81, 6.70, 8.05 and 4.47 % at tt, ss_hot, ss_cold, ff_cold and ff_hot (``make signoff`` at commit 1db1a06, with the wider replica gate switches too), and no search ends on a rail.
      - Own row lna_bias_error (``signoff sim signoff/toluma.toml calibration --samples 20``, extracted); lna_mirror row of signoff/lna_core.toml.
    * - N4
      - not a fault
