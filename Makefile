@@ -205,9 +205,9 @@ record-zero-state: all
 	awk '/ margin / && $$(NF - 1) < $(ZERO_SIGMAS) { print "record-zero-state: margin under $(ZERO_SIGMAS) sigma"; bad = 1 } \
 	     END { exit bad }' $(RECORDS)/record-zero-state.txt
 
-# frontend at tt with the maximum step of CI and two finer ones; the gain at the
+# frontend at tt with the maximum step of CI and three finer ones; the gain at the
 # last step must stay within FINE_TOLERANCE dB of the gain at the first
-FINE_STEPS     := 100p 10p 5p
+FINE_STEPS     := 1n 100p 10p 5p
 FINE_TOLERANCE := 0.1
 FINE_FIGURES   := cg_db|power_mw|code_a|code_b|sat|done|settle_ns|held_word|held_word_error|gmr_held_error_pct|lna_drain_v|lna_swing_v|lo_swing_v|gate_at_done_v|gate_at_rf_v
 SPACE          := $(subst ,, )

@@ -8,6 +8,8 @@
 .param f_rf      = 4e9
 .param f_lo      = 3.5e9
 .param t_edge_lo = 40p
+.csparam f_lo      = {f_lo}
+.csparam t_edge_lo = {t_edge_lo}
 
 xdut rf_in lo_in_p lo_in_n if_p if_n code0 code1 code2 code3 half rep_en swap
 +    cmp_clk dec vdd 0 toluma
@@ -28,10 +30,24 @@ rlon     lo_src_n lo_in_n  50
 rif      if_p     if_n     1k
 cif      if_p     if_n     0.5p
 
+* RF and LO idle during the search, so its decisions take long steps
+.control
+alter @vrf[sin] = [ 0 0 4e9 0 ]
+alter @vlop[pulse] = [ 0 0 0 40p 40p 1n 2n ]
+alter @vlon[pulse] = [ 0 0 0 40p 40p 1n 2n ]
+.endc
+
 .include $ROOT/benches/gm_search.inc
 
 .control
 set num_threads=1
+
+* LO back on, as written above
+let lo_half = 0.5 / f_lo
+let lo_high = lo_half - t_edge_lo
+let lo_period = 1 / f_lo
+alter @vlop[pulse] = [ 0 0.3 0 $&t_edge_lo $&t_edge_lo $&lo_high $&lo_period ]
+alter @vlon[pulse] = [ 0 0.3 $&lo_half $&t_edge_lo $&t_edge_lo $&lo_high $&lo_period ]
 
 * available power -40 to -13 dBm, named in each file; -40 dBm sets the line
 let power_count = 0
@@ -39,7 +55,7 @@ foreach power -40 -28 -24 -20 -16 -13
   let power_count = power_count + 1
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($power / 10))
   alter @vrf[sin] = [ 0 $&amplitude 4e9 0 ]
-  tran 2p 20n 0 5p
+  tran 2p 20n 0 10p
   let if_diff = v(if_p) - v(if_n)
   set name = compression_$power
   wrdata $name if_diff

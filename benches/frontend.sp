@@ -10,7 +10,10 @@
 .param t_rf      = 2.70u
 .param t_window  = 10n
 .param t_stop    = {t_rf + 2 * t_window}
-.param t_max     = 100p
+.param t_max     = 1n
+
+* The LO's 40 ps edges bound the steps while receiving, so the 1 ns maximum
+* step lengthens only the quiet ones of calibration and the wait.
 
 * the same times for the control section; the receive window t_rx to t_stop is
 * also the DFT window, which the deck hands to its post script

@@ -44,7 +44,7 @@ while pass < 2
       let level = (floor(trial / 2^$bit) % 2) * search_vdd
       alter vcode$bit dc = $&level
     end
-    tran 20p 10.5n
+    tran 200p 10.5n
     let dec_end = v(dec)[length(v(dec)) - 1]
     set decision = 0
     if dec_end > search_vdd / 2

@@ -3,7 +3,8 @@ lna_core mirror ratio of M1 to MB at codes 0, 8 and 15
 * lna_mirror.sp  -  LNA bias mirror ratio from port currents
 * ------------------------------------------------------------------------------
 * M1 draws i(vld) + i(vbl) and MB draws i(vmb); M1 has five times MB's fingers.
-* The references of bias_gen are bench sources here, at their typical 53 uA.
+* The references of bias_gen are bench sources here: 2.65 uA a unit of the
+* DAC's 26-unit input diode, and 53 uA into the string.
 
 vdd      vdd      0        {vdd}
 vlow     low      0        0
@@ -12,7 +13,7 @@ vhigh    high     0        {vdd}
 * ---------------------------------------------------------------- code 0
 xcore0   rf0 ld0 out0 low low low low low low low trim0 string0
 +        rp0 rn0 fp0 fn0 gt0 gp0 gn0 bl0 sb0 vdd 0 lna_core
-itrim0   vdd      trim0    53u
+itrim0   vdd      trim0    68.9u
 istring0 vdd      string0  53u
 vld0     vdd      feed0    0
 rld0     feed0    ld0      3
@@ -23,7 +24,7 @@ rrf0     rf0      0        50
 * ---------------------------------------------------------------- code 8
 xcore8   rf8 ld8 out8 low low low high low low low trim8 string8
 +        rp8 rn8 fp8 fn8 gt8 gp8 gn8 bl8 sb8 vdd 0 lna_core
-itrim8   vdd      trim8    53u
+itrim8   vdd      trim8    68.9u
 istring8 vdd      string8  53u
 vld8     vdd      feed8    0
 rld8     feed8    ld8      3
@@ -34,7 +35,7 @@ rrf8     rf8      0        50
 * ---------------------------------------------------------------- code 15
 xcore15  rf15 ld15 out15 high high high high low low low trim15 string15
 +        rp15 rn15 fp15 fn15 gt15 gp15 gn15 bl15 sb15 vdd 0 lna_core
-itrim15  vdd      trim15   53u
+itrim15  vdd      trim15   68.9u
 istring15 vdd     string15 53u
 vld15    vdd      feed15   0
 rld15    feed15   ld15     3

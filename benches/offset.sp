@@ -61,14 +61,16 @@ while pass < 2
   end
 
   * ---------------------------------------------------------------- trip search
-  * 128 mV wide in 10 steps (0.125 mV), around the trip that the operating point gives
-  let low = $start_text - 0.064
-  let high = $start_text + 0.064
+  * 32 mV wide in 8 steps (0.125 mV), around the trip that the operating point
+  * gives. The comparator's own offset moves the trip about 1 mV from there, and
+  * a trip at the window's edge fails the row below.
+  let low = $start_text - 0.016
+  let high = $start_text + 0.016
   let step = 0
-  while step < 10
+  while step < 8
     let middle = (low + high) / 2
     alter vtrip dc = $&middle
-    tran 20p 10.5n
+    tran 200p 10.5n
     let dec_end = v(dec)[length(v(dec)) - 1]
     set decision = 0
     if dec_end > $supply_text / 2
@@ -84,7 +86,7 @@ while pass < 2
     let step = step + 1
   end
   let trip = (low + high) / 2
-  if abs(trip - $start_text) > 0.0635
+  if abs(trip - $start_text) > 0.0155
     let railed = 1
   end
   if pass = 0

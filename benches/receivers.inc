@@ -5,9 +5,9 @@
 * block's own input diode, so bias_gen sees its real load. Each copy must follow
 * the device it names.
 
-* trim_dac XMI: twenty W = 2, L = 2 units
+* trim_dac XMI: 26 units of W = 2, L = 2
 .subckt trim_receiver d
-xd       d d 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 mult=20
+xd       d d 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 mult=26 m=26
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

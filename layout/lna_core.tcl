@@ -36,7 +36,7 @@ set devices {
     CB          mim    30    30      1       xlna_vb      vss
     CO          mim    20    20      1       xlna_out_sense vss
 
-    MI          nfet    40    2     20  20   itrim        itrim          vss          vss
+    MI          nfet    52    2     26  26   itrim        itrim          vss          vss
     MC          nfet     8    2      4   4   xdac_pbias   itrim          vss          vss
     MPD         pfet   480    1      6   1   xdac_pbias   xdac_pbias     vdd          vdd
     MPL         pfet  5080    1     80   8   i_lna        xdac_pbias     vdd          vdd

@@ -35,7 +35,8 @@ T {pulls pb down until nb is up} 940 -140 0 0 0.2 0.2 {}
 T {MS3 sinks from pb to vss instead of feeding nb. At ss_cold pb sits
 below nb, so a pb-to-nb path would pull nb down while the start-up is on.} 640 -60 0 0 0.2 0.2 {}
 T {Outputs} 0 130 0 0 0.3 0.3 {}
-T {1/10 of M4, about 40 uA at tt} 40 260 0 0 0.2 0.2 {}
+T {1.3/10 of M4, about 55 uA at tt;
+20 uA or more at ff, -40 C, res high} 40 260 0 0 0.2 0.2 {}
 T {1/10 of M4, about 40 uA at tt} 340 260 0 0 0.2 0.2 {}
 T {1/10 of M4, about 40 uA at tt} 640 260 0 0 0.2 0.2 {}
 T {1/10 of M4, about 40 uA at tt} 940 260 0 0 0.2 0.2 {}
@@ -185,7 +186,7 @@ C {devices/lab_pin.sym} 920 -180 3 0 {name=l28 lab=pb}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l29 lab=st}
 C {devices/lab_pin.sym} 920 -120 1 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 920 -150 2 0 {name=l31 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MO1 L=2 W=512 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MO1 L=2 W=665.6 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -17,7 +17,7 @@ C {devices/opin.sym} 40 240 0 0 {name=p9 lab=i_tail}
 C {devices/opin.sym} 40 270 0 0 {name=p10 lab=i_gate}
 C {devices/iopin.sym} 40 300 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 40 330 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MI L=2 W=2 nf=1 mult=20
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MI L=2 W=2 nf=1 mult=26
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l1 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {20 units, about 2 uA each at tt} 240 145 0 0 0.2 0.2 {}
+T {26 units, about 2 uA each at tt} 240 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MC L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
