@@ -9,9 +9,9 @@
 .control
 set num_threads=1
 
-* Every decision solves a fresh operating point. Newton from the initial guess
-* and gmin stepping both fail on this circuit, so source stepping is used at once.
-option noopiter gminsteps=0
+* Every decision solves a fresh operating point. ngspice's own order stands:
+* Newton, then gmin stepping, then source stepping. Source stepping alone failed
+* in a few samples of the extracted core.
 
 * search state lives in the const plot, which every later plot can read
 setplot const

@@ -15,9 +15,9 @@ vtrip    cmp_ref_n ref_n    0
 .control
 set num_threads=1
 
-* Every decision solves a fresh operating point. Newton from the initial guess
-* and gmin stepping both fail on this circuit, so source stepping is used at once.
-option noopiter gminsteps=0
+* Every decision solves a fresh operating point. ngspice's own order stands:
+* Newton, then gmin stepping, then source stepping. Source stepping alone failed
+* in a few samples of the extracted core.
 setplot const
 let trip_straight = 0
 let trip_swapped = 0
