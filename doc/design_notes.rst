@@ -146,7 +146,7 @@ Each failure met while building the first and second releases is listed with its
      - Gate switches eight times wider, 8/0.15 nfet in two fingers and 16/0.15 pfet in four. At sf_cold and ss_cold every decision then sees the comparator input within 0.2 mV of that with switches twice as wide again. The frontend ends at 8 and 8 at sf_cold with held gm.R 0.84 % off on the schematic and 2.43 % off on the extracted core, and holds it within 1.01 to 3.61 % at the five locked corners, where only ss_cold moved, from 6 and 8 to 8 and 8 (schematic). At the crossings of ``make record-crossings-frontend`` it is within 4.28 %, and ss_cold_reslow moved from 7 and 8 to 8 and 8.
    * - frontend bench
      - With a maximum step of 10 ps or 5 ps the bench stopped at 540 or 400 ns with a time step too small, the trouble named at the supply branch or a bridge output. Where the circuit is quiet, the steps after a breakpoint grow in fixed ratios up to the maximum step, so the time points lie on a lattice anchored at that breakpoint. The clock's falling edge began exactly 10 ns after its rising edge, a whole number of steps on that lattice, and the steps summed to a point 1.9e-21 s short of the corner (about 280 ulps at 40 ns). ngspice then forced a step of that length, at which the capacitor companion conductances turn rounding noise into branch-current errors above abstol, so Newton never converged and every cut made it worse. The abort stayed with gear integration, with minbreak and with every XSPICE model taken out, and went away when the corner moved by 1e-17 s.
-     - The clock's high time is 9.9 ns plus 0.37 ps, so no corner of the logic sources lies a whole number of maximum steps after another. The bench completes at 100, 10 and 5 ps, and cg_db is 19.377, 19.386 and 19.371 dB at tt on the schematic (make record-fine-step, which fails when the gain at 5 ps is more than 0.1 dB from that at 100 ps).
+     - The clock's high time is 9.9 ns plus 0.37 ps, so no corner of the logic sources lies a whole number of maximum steps after another. The bench completes at 100, 10 and 5 ps, and cg_db is 19.377, 19.386 and 19.371 dB at tt on the schematic (make record-fine-step, which now starts from CI's 1 ns and fails when the gain at 5 ps is more than 0.1 dB from that at the first step).
    * - lna
      - The LNA's own bias error reached 10.24 % at ff_cold in one of 20 samples on the extracted core, against its 10 % row. MB's own mismatch, 2.4 to 2.8 % sigma with eight fingers, carried most of the spread, ahead of the sense amplifier's offset through the divider.
      - MB of sixteen M1 fingers (64/0.15, 1:5), four in the middle of each M1 row, and MPL doubled to 5080/1, so MB's current doubles while vb, and with it the bleed, stays. M1's current at code 8 rises by 0.3 % at tt, because the 6 uA of MB's drain divider now costs M1 five times that rather than ten (lna_mirror bench, schematic). With 20 samples on the extracted core the bias error is at most 5.66, 4.81, 6.70, 8.05 and 4.47 % at tt, ss_hot, ss_cold, ff_cold and ff_hot (``make signoff`` at commit 1db1a06, with the wider replica gate switches too), and the lna_mirror row reads at most 4.63 % (ff_cold, code 0) against 4.97 % before. pbias carries 69 % more gate area, and the frontend bench on the extracted core holds gm.R within 2.09 % at tt and 4.19 % at ss_hot. MPL's least margin, at word 0, rises by 2.8 to 5.2 mV to at least 23.5 mV (ss_hot), and every DAC device stays saturated (make record-dac-sweep).
@@ -156,6 +156,9 @@ Each failure met while building the first and second releases is listed with its
    * - bias_gen
      - At the crossing ff, 1.98 V, -40 C with res high the trim reference fell to 17.05 uA, under the 20 uA floor of the own row startup_current. The constant-gm current falls as 1/(mu R^2), and this crossing has both the highest mobility and the highest resistance.
      - MO1 at 1.3/10 of M4 (665.6/2 in 20 fingers) and trim_dac's input diode of 26 units in place of 20, so the DAC, the replica and the LNA's sense amplifier carry the same currents as before. The trim reference now reads 22.1 to 83.5 uA over the five corners and six crossings (startup bench, schematic, make record-crossings-startup). Supply power at tt rises by about 23 uW.
+   * - calibration bench
+     - On the extracted core with the 26-unit DAC input diode, source stepping failed in one decision of sample 6 at ss_cold and at ff_cold, ngspice fell back to a transient operating point, and the bench rightly exited with an error, so three calibration rows could not be judged (clean-clone run of .ci/run). The decks skipped Newton and gmin stepping, which had failed on an earlier design, and so had no second method.
+     - The decisions and the offset bench solve their operating points in ngspice's own order: Newton, gmin stepping, then source stepping, and a failure of all three still fails the run. Both samples converge. In the 32 samples at ss_cold and ff_cold that were compared with the run by source stepping every code is the same and the gm.R figures move by at most 0.015 percentage points, and in 35 samples at ss_cold and ff_hot the offset moves by at most 0.032 mV. A calibration sample takes about 30 % less time.
 
 2. Bench traps
 ==============

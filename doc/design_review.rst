@@ -5,7 +5,7 @@ TOLUMA design review
 1. Scope
 ========
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan and the specification added two cases on calibration (C1 and C2). Integration of the first transistor-level release added findings R11 to R15, each shown by a simulation. A review of the first release's netlists and benches, and a second review of the revised plan, added R16 to R32 (section 3). The second release's changes to the LNA bias, the trim DAC and the replica went to one more reviewer who saw only the specification and the changed plan (section 4). Each table gives the failing case, its severity, the fix taken, and the test or run that covers it. Runs named ``record-*`` are Makefile targets outside CI whose output is kept in ``doc/records``. Figures are from the schematic unless a row says extracted.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan and the specification added two cases on calibration (C1 and C2). Integration of the first transistor-level release added findings R11 to R15, each shown by a simulation. A review of the first release's netlists and benches, and a second review of the revised plan, added R16 to R32 (section 3). The second release's changes to the LNA bias, the trim DAC and the replica went to one more reviewer who saw only the specification and the changed plan (section 4), and a review of the second release itself added R40 (section 5). Each table gives the failing case, its severity, the fix taken, and the test or run that covers it. Runs named ``record-*`` are Makefile targets outside CI whose output is kept in ``doc/records``. Figures are from the schematic unless a row says extracted.
 
 2. Findings
 ===========
@@ -256,3 +256,23 @@ One reviewer with no part in the design read the specification, the plan and a n
      - The sense loop had no phase-margin check. Estimated by hand at 48 to 82 degrees, the loop measured 8 degrees at ss_hot and 19 to 33 degrees at the other corners by double injection with RB of 5 kohm, because its crossover sat near MB's drain pole.
      - The smaller RB of N1 puts the gate's Miller load on vb, which becomes the dominant pole. Margin is at least 68 degrees (ss_hot) at codes 2, 8 and 15 and five corners, with crossover at 4 to 7 MHz. The probe needs a break in the loop, so it runs on a schematic copy.
      - make record-loop-gain, which fails under 45 degrees and did so with RB of 5 kohm.
+
+5. Review of the second release
+===============================
+
+A review of the second release's benches and CI runs found the run time below. The other findings of that review are not yet taken up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R40
+     - serious, fixed
+     - The clean-clone run of .ci/run took 42 minutes and 323 processor-minutes on 8 cores, which is beyond CI's two hours on a machine of 2 cores. Each comparator decision ran at 20 ps steps, frontend kept 100 ps steps through calibration and the 1.19 us wait, and compression ran its six 20 ns transients at 5 ps with RF and LO running through its search.
+     - Decisions at a 200 ps maximum step, the offset search over 32 mV in 8 steps at the same 0.125 mV, frontend at a 1 ns maximum step (the LO's edges still set the steps while receiving), compression at 10 ps with RF and LO idle through its search, and operating points in ngspice's own order. With 20 samples at ss_cold on the extracted core as drawn before the trim reference change, 20 ps and 200 ps gave the same codes and calibration figures in every sample, and the same offset in 19 of 20 (0.03 mV apart in one, sigma 2.825 mV at both). frontend at tt gave the same figures at 1 ns and 100 ps, and cg_db of 19.393, 19.393, 19.399 and 19.384 dB at 1 ns, 100 ps, 10 ps and 5 ps on the schematic (make record-fine-step). P1dB at tt moved by 0.009 dB from 5 ps to 10 ps and by 0.18 dB at 20 ps, so 10 ps was taken. The IF tone still drifts by 0.1 to 0.2 dB within the 10 to 20 ns window at -13 dBm, so the window was not shortened.
+     - The clean-clone run of .ci/run at commit 0d0a615: 21 minutes and 159 processor-minutes on 8 cores, SIGNOFF PASS for lna_core and SIGNOFF OPEN for toluma with only the third release's rows open.

@@ -19,32 +19,32 @@ TOLUMA is a receive front-end IP for UWB ranging anchors on SKY130. It covers IE
 
 The second release adds the fifth locked corner ff_hot, corners and mismatch closed on the schematic and on the extracted core, and the drawn LNA core. lna_core (lna, trim_dac and replica) is drawn by `layout/lna_core.tcl`, and `signoff run signoff/lna_core.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the mirror row and the layout fault). Every bench of `signoff/toluma.toml` simulates the extracted lna_core, and the other blocks are simulated from their schematics. Nothing else is drawn.
 
-The table below gives the main figures on the extracted lna_core, from one run of `make signoff` at commit 1db1a06 (`signoff run signoff/toluma.toml`, 20 mismatch samples for each calibration and offset row). No calibration search ended on a rail. The offset of comparator and replica pair, referred to the replica gate, was 2.82 mV sigma at ss_cold and 2.88 mV at ff_hot over 20 samples (at most 3.8 mV).
+The table below gives the main figures on the extracted lna_core, from the run of `.ci/run` on a clean clone at commit 0d0a615 (`make check`, with `signoff run signoff/toluma.toml` and 20 mismatch samples for each calibration and offset row). No calibration search ended on a rail, and the searches ended at codes 5 to 12. The offset of comparator and replica pair, referred to the replica gate, was 1.94 mV sigma at ss_cold and 1.96 mV at ff_hot over 20 samples (at most 3.8 mV). That run took 21 minutes and 159 processor-minutes on 8 cores.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | 18.94 | 17.06 | 17.83 | 21.36 | 14.20 | at least 6 |
-| Supply power, calibration and receive (mW) | 30.3, 29.8 | 27.9, 28.0 | 17.3, 20.1 | 33.8, 33.8 | 40.0, 39.5 | at most 50 |
-| Held gm.R error in frontend (%) | 2.10 | 4.18 | 2.70 | 2.53 | 3.08 | at most 10 |
-| Calibrated gm.R error, worst of 20 samples (%) | 3.79 | 5.22 | 3.62 | 4.75 | 2.38 | at most 10 |
-| LNA bias error, worst of 20 samples (%) | 5.66 | 4.81 | 6.70 | 8.05 | 4.47 | at most 10 |
+| Conversion gain (dB) | 18.93 | 17.06 | 17.83 | 21.35 | 14.20 | at least 6 |
+| Supply power, calibration and receive (mW) | 30.5, 29.8 | 28.1, 28.0 | 17.5, 20.1 | 34.1, 33.8 | 40.2, 39.5 | at most 50 |
+| Held gm.R error in frontend (%) | 2.12 | 4.21 | 2.87 | 2.46 | 3.04 | at most 10 |
+| Calibrated gm.R error, worst of 20 samples (%) | 3.18 | 5.17 | 2.17 | 3.90 | 2.60 | at most 10 |
+| LNA bias error, worst of 20 samples (%) | 5.04 | 4.02 | 5.63 | 7.28 | 3.78 | at most 10 |
 | LNA drain while receiving (V) | 1.32 | 1.14 | 1.16 | 1.54 | 1.08 | at least 0.25 |
-| Input P1dB (dBm) | -19.96 | -19.88 | -21.69 | -22.29 | -19.19 | at least -25 |
-| Gate settling after a word step (ns) | 318 | 351 | 441 | 315 | 258 | at most 1000 |
-| Reference current (uA) | 41.7 | 46.9 | 28.6 | 27.0 | 62.5 | 20 to 100 |
+| Input P1dB (dBm) | -19.95 | -19.86 | -21.66 | -22.30 | -19.17 | at least -25 |
+| Gate settling after a word step (ns) | 305 | 337 | 426 | 301 | 249 | at most 1000 |
+| Trim reference current (uA) | 54.7 | 62.0 | 37.5 | 35.3 | 83.5 | 20 to 100 |
 
-S11, K and noise figure are given below on the schematic (`signoff sim --schematic signoff/toluma.toml sparams noise` at the five corners, at commit 1db1a06) and on the extracted lna_core (the `make signoff` run above), worst over 3.1 to 4.8 GHz, or over 0.1 to 20 GHz for K.
+S11, K and noise figure are given below on the schematic (`signoff sim --schematic signoff/toluma.toml sparams noise` at the five corners, at commit 0d0a615) and on the extracted lna_core (the `.ci/run` run above), worst over 3.1 to 4.8 GHz, or over 0.1 to 20 GHz for K.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S11 (dB) | schematic | -15.78 | -12.55 | -14.65 | -12.91 | -15.77 |
-| S11 (dB) | extracted | -15.08 | -11.46 | -13.50 | -13.05 | -12.45 |
+| S11 (dB) | schematic | -15.78 | -12.55 | -14.64 | -12.91 | -15.77 |
+| S11 (dB) | extracted | -15.09 | -11.46 | -13.49 | -13.06 | -12.45 |
 | K, least | schematic | 1.295 | 1.352 | 1.342 | 1.156 | 1.233 |
 | K, least | extracted | 1.319 | 1.403 | 1.381 | 1.187 | 1.278 |
 | NF (dB) | schematic | 3.72 | 4.80 | 3.03 | 2.77 | 4.58 |
 | NF (dB) | extracted | 3.70 | 4.86 | 3.11 | 2.83 | 4.48 |
 
-The crossings of the specified ranges that the locked corners leave out are run once on the schematic by `make record-crossings`, and their results are kept in `doc/records`. At ff_cold with res high the constant-gm reference falls to 17 uA, under the 20 uA floor of the own row startup_current, while the front-end's rows are met there. The LNA's bias loop is probed by `make record-loop-gain` (at least 64 degrees of phase margin, schematic), its start from the zero state by `make record-zero-state`, and its settling after a word step by the own row lna_gate_settling. Open items, with their figures and reasons, are listed in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
+The crossings of the specified ranges that the locked corners leave out are run once on the schematic by `make record-crossings`, and their results are kept in `doc/records`. The trim reference is least at ff_cold with res high, 22.1 uA on the schematic (`make record-crossings-startup`), because the constant-gm current falls as 1/(mu R^2). Every binding and own row is met at the crossings, where the least K is 1.052 at ss_cold with res low and the largest LNA bias error 8.53 % at ff_cold with res high over 20 samples. The stretch noise figure of 4.5 dB is exceeded at fs_hot (4.67 dB). The LNA's bias loop is probed by `make record-loop-gain` (at least 64 degrees of phase margin, schematic), its start from the zero state by `make record-zero-state`, and its settling after a word step by the own row lna_gate_settling. Open items, with their figures and reasons, are listed in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 2. Use
 
