@@ -32,9 +32,12 @@ cif      if_p     if_n     0.5p
 
 * RF and LO idle during the search, so its decisions take long steps
 .control
+let lo_half = 0.5 / f_lo
+let lo_high = lo_half - t_edge_lo
+let lo_period = 1 / f_lo
 alter @vrf[sin] = [ 0 0 4e9 0 ]
-alter @vlop[pulse] = [ 0 0 0 40p 40p 1n 2n ]
-alter @vlon[pulse] = [ 0 0 0 40p 40p 1n 2n ]
+alter @vlop[pulse] = [ 0 0 0 $&t_edge_lo $&t_edge_lo $&lo_high $&lo_period ]
+alter @vlon[pulse] = [ 0 0 $&lo_half $&t_edge_lo $&t_edge_lo $&lo_high $&lo_period ]
 .endc
 
 .include $ROOT/benches/gm_search.inc
@@ -43,9 +46,6 @@ alter @vlon[pulse] = [ 0 0 0 40p 40p 1n 2n ]
 set num_threads=1
 
 * LO back on, as written above
-let lo_half = 0.5 / f_lo
-let lo_high = lo_half - t_edge_lo
-let lo_period = 1 / f_lo
 alter @vlop[pulse] = [ 0 0.3 0 $&t_edge_lo $&t_edge_lo $&lo_high $&lo_period ]
 alter @vlon[pulse] = [ 0 0.3 $&lo_half $&t_edge_lo $&t_edge_lo $&lo_high $&lo_period ]
 

@@ -64,8 +64,9 @@ while pass < 2
   * 32 mV wide in 8 steps (0.125 mV), around the trip that the operating point
   * gives. The comparator's own offset moves the trip about 1 mV from there, and
   * a trip at the window's edge fails the row below.
-  let low = $start_text - 0.016
-  let high = $start_text + 0.016
+  let half_window = 0.016
+  let low = $start_text - half_window
+  let high = $start_text + half_window
   let step = 0
   while step < 8
     let middle = (low + high) / 2
@@ -86,7 +87,7 @@ while pass < 2
     let step = step + 1
   end
   let trip = (low + high) / 2
-  if abs(trip - $start_text) > 0.0155
+  if abs(trip - $start_text) > half_window - 0.0005
     let railed = 1
   end
   if pass = 0
