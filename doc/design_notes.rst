@@ -151,13 +151,13 @@ Each failure met while building the first and second releases is listed with its
      - The LNA's own bias error reached 10.24 % at ff_cold in one of 20 samples on the extracted core, against its 10 % row. MB's own mismatch, 2.4 to 2.8 % sigma with eight fingers, carried most of the spread, ahead of the sense amplifier's offset through the divider.
      - MB of sixteen M1 fingers (64/0.15, 1:5), four in the middle of each M1 row, and MPL doubled to 5080/1, so MB's current doubles while vb, and with it the bleed, stays. M1's current at code 8 rises by 0.3 % at tt, because the 6 uA of MB's drain divider now costs M1 five times that rather than ten (lna_mirror bench, schematic). With 20 samples on the extracted core the bias error is at most 5.66, 4.81, 6.70, 8.05 and 4.47 % at tt, ss_hot, ss_cold, ff_cold and ff_hot (``make signoff`` at commit 1db1a06, with the wider replica gate switches too), and the lna_mirror row reads at most 4.63 % (ff_cold, code 0) against 4.97 % before. pbias carries 69 % more gate area, and the frontend bench on the extracted core holds gm.R within 2.09 % at tt and 4.19 % at ss_hot. MPL's least margin, at word 0, rises by 2.8 to 5.2 mV to at least 23.5 mV (ss_hot), and every DAC device stays saturated (make record-dac-sweep).
    * - startup bench
-     - The copy of trim_dac's input diode that ends the trim reference in the startup bench was one W = 2, L = 2 device where the diode has twenty. The copy gave mult=20 without m=20, and the kit's model uses mult only to scale its mismatch draw. At ff_hot the reference output sat at 1.43 V with 0.19 V across MO1, and the bench read 62.5 uA where the diode of twenty units takes 64.3 uA.
+     - The copy of trim_dac's input diode that ends the trim reference in the startup bench was one W = 2, L = 2 device where the diode has twenty. The copy gave mult=20 without m=20, and the kit's model uses mult only to scale its mismatch draw. At ff_hot the reference output sat at 1.43 V with 0.19 V across MO1, and the bench read 62.5 uA where the diode of twenty units takes 64.3 uA (startup bench, schematic).
      - The copy carries m as well as mult, so it follows the diode in trim_dac.
    * - bias_gen
      - At the crossing ff, 1.98 V, -40 C with res high the trim reference fell to 17.05 uA, under the 20 uA floor of the own row startup_current. The constant-gm current falls as 1/(mu R^2), and this crossing has both the highest mobility and the highest resistance.
      - MO1 at 1.3/10 of M4 (665.6/2 in 20 fingers) and trim_dac's input diode of 26 units in place of 20, so the DAC, the replica and the LNA's sense amplifier carry the same currents as before. The trim reference now reads 22.1 to 83.5 uA over the five corners and six crossings (startup bench, schematic, make record-crossings-startup). Supply power at tt rises by about 23 uW.
    * - calibration bench
-     - On the extracted core with the 26-unit DAC input diode, source stepping failed in one decision of sample 6 at ss_cold and at ff_cold, ngspice fell back to a transient operating point, and the bench rightly exited with an error, so three calibration rows could not be judged (clean-clone run of .ci/run). The decks skipped Newton and gmin stepping, which had failed on an earlier design, and so had no second method.
+     - On the extracted core with the 26-unit DAC input diode, source stepping failed in one decision of sample 6 at ss_cold and at ff_cold, ngspice fell back to a transient operating point, and the bench rightly exited with an error, so three calibration rows could not be judged (clean-clone run of .ci/run at commit 3f40632, lna_core extracted with capacitance only). The decks skipped Newton and gmin stepping, which had failed on an earlier design, and so had no second method.
      - The decisions and the offset bench solve their operating points in ngspice's own order: Newton, gmin stepping, then source stepping, and a failure of all three still fails the run. Both samples converge. In the 32 samples at ss_cold and ff_cold that were compared with the run by source stepping every code is the same and the gm.R figures move by at most 0.015 percentage points, and in 35 samples at ss_cold and ff_hot the offset moves by at most 0.032 mV. A calibration sample takes about 30 % less time.
 
 2. Bench traps

@@ -274,5 +274,5 @@ A review of the second release's benches and CI runs found the run time below. T
    * - R40
      - serious, fixed
      - The clean-clone run of .ci/run took 42 minutes and 323 processor-minutes on 8 cores, which is beyond CI's two hours on a machine of 2 cores. Each comparator decision ran at 20 ps steps, frontend kept 100 ps steps through calibration and the 1.19 us wait, and compression ran its six 20 ns transients at 5 ps with RF and LO running through its search.
-     - Decisions at a 200 ps maximum step, the offset search over 32 mV in 8 steps at the same 0.125 mV, frontend at a 1 ns maximum step (the LO's edges still set the steps while receiving), compression at 10 ps with RF and LO idle through its search, and operating points in ngspice's own order. With 20 samples at ss_cold on the extracted core as drawn before the trim reference change, 20 ps and 200 ps gave the same codes and calibration figures in every sample, and the same offset in 19 of 20 (0.03 mV apart in one, sigma 2.825 mV at both). frontend at tt gave the same figures at 1 ns and 100 ps, and cg_db of 19.393, 19.393, 19.399 and 19.384 dB at 1 ns, 100 ps, 10 ps and 5 ps on the schematic (make record-fine-step). P1dB at tt moved by 0.009 dB from 5 ps to 10 ps and by 0.18 dB at 20 ps, so 10 ps was taken. The IF tone still drifts by 0.1 to 0.2 dB within the 10 to 20 ns window at -13 dBm, so the window was not shortened.
+     - Decisions at a 200 ps maximum step, the offset search over 32 mV in 8 steps at the same 0.125 mV, frontend at a 1 ns maximum step (the LO's edges still set the steps while receiving), compression at 10 ps with RF and LO idle through its search, and operating points in ngspice's own order. With 20 samples at ss_cold on the extracted core (capacitance only) as drawn before the trim reference change, 20 ps and 200 ps gave the same codes and calibration figures in every sample, and the same offset in 19 of 20 (0.03 mV apart in one, sigma 2.825 mV at both). frontend at tt gave the same figures at 1 ns and 100 ps, and cg_db of 19.393, 19.393, 19.399 and 19.384 dB at 1 ns, 100 ps, 10 ps and 5 ps on the schematic (make record-fine-step). P1dB at tt moved by 0.009 dB from 5 ps to 10 ps and by 0.18 dB at 20 ps, so 10 ps was taken. The IF tone still drifts by 0.1 to 0.2 dB within the 10 to 20 ns window at -13 dBm, so the window was not shortened.
      - The clean-clone run of .ci/run at commit 0d0a615: 21 minutes and 159 processor-minutes on 8 cores, SIGNOFF PASS for lna_core and SIGNOFF OPEN for toluma with only the third release's rows open.

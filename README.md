@@ -19,7 +19,7 @@ TOLUMA is a receive front-end IP for UWB ranging anchors on SKY130. It covers IE
 
 The second release adds the fifth locked corner ff_hot, corners and mismatch closed on the schematic and on the extracted core, and the drawn LNA core. lna_core (lna, trim_dac and replica) is drawn by `layout/lna_core.tcl`, and `signoff run signoff/lna_core.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the mirror row and the layout fault). Every bench of `signoff/toluma.toml` simulates the extracted lna_core, and the other blocks are simulated from their schematics. Nothing else is drawn.
 
-The table below gives the main figures on the extracted lna_core, from the run of `.ci/run` on a clean clone at commit 0d0a615 (`make check`, with `signoff run signoff/toluma.toml` and 20 mismatch samples for each calibration and offset row). No calibration search ended on a rail, and the searches ended at codes 5 to 12. The offset of comparator and replica pair, referred to the replica gate, was 1.94 mV sigma at ss_cold and 1.96 mV at ff_hot over 20 samples (at most 3.8 mV). That run took 21 minutes and 159 processor-minutes on 8 cores.
+The table below gives the main figures on the extracted lna_core (capacitance only), from the run of `.ci/run` on a clean clone at commit 0d0a615 (`make check`, with `signoff run signoff/toluma.toml` and 20 mismatch samples for each calibration and offset row). No calibration search ended on a rail, and the searches ended at codes 5 to 12. The offset of comparator and replica pair, referred to the replica gate, was 1.94 mV sigma at ss_cold and 1.96 mV at ff_hot over 20 samples (at most 3.8 mV). That run took 21 minutes and 159 processor-minutes on 8 cores.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The table below gives the main figures on the extracted lna_core, from the run o
 | Gate settling after a word step (ns) | 305 | 337 | 426 | 301 | 249 | at most 1000 |
 | Trim reference current (uA) | 54.7 | 62.0 | 37.5 | 35.3 | 83.5 | 20 to 100 |
 
-S11, K and noise figure are given below on the schematic (`signoff sim --schematic signoff/toluma.toml sparams noise` at the five corners, at commit 0d0a615) and on the extracted lna_core (the `.ci/run` run above), worst over 3.1 to 4.8 GHz, or over 0.1 to 20 GHz for K.
+S11, K and noise figure are given below on the schematic (`signoff sim --schematic signoff/toluma.toml sparams noise` at the five corners, at commit 0d0a615) and on the extracted lna_core (capacitance only, the `.ci/run` run above), worst over 3.1 to 4.8 GHz, or over 0.1 to 20 GHz for K.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
