@@ -19,8 +19,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 LEAVES     := lna trim_dac replica lna_core mixer if_buffer lo_buffer bias_gen comparator
 NETLISTS   := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists rtl venv frontend test-logic test-measure signoff pending check clean \
-        records record-logic-fault record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves \
+.PHONY: all netlists rtl venv frontend model-params test-logic test-measure signoff pending check clean \
+        records record-logic-fault record-reset-fault record-model-fault record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves \
         record-gate-settle record-loop-gain record-zero-state record-crossings-sparams record-crossings-noise record-crossings-startup record-crossings-frontend record-crossings-calibration \
         record-fine-step
 all: netlists rtl venv
@@ -80,6 +80,12 @@ $(RTLDIR)/gm_cal_tb.vvp: rtl/gm_cal.sv tests/gm_cal_tb.sv
 	@mkdir -p $(RTLDIR)
 	iverilog -g2012 -o $@ $^
 
+# ------------------------------------------------------------------ logic flow
+# gm_cal through the stock OpenROAD flow for sky130hd, in build/flow
+.PHONY: flow
+flow:
+	sh flow/gm_cal.sh
+
 # ------------------------------------------------------------------ main job
 # whole front-end calibrating through gm_cal, then receiving, at typical
 frontend: all
@@ -93,7 +99,7 @@ record = mkdir -p $(RECORDS) build/records && \
 	  signoff sim --schematic $(CONFIG) $(2) $(3) $(4) --out build/records/$(1) 2>&1 | grep -E '^$(2) |rror'; } > $(RECORDS)/$(1).txt; \
 	cat $(RECORDS)/$(1).txt
 
-records: record-logic-fault record-gate-settle record-loop-gain record-zero-state record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves record-fine-step
+records: record-logic-fault record-reset-fault record-model-fault record-model-sweep record-model-calibration record-gate-settle record-loop-gain record-zero-state record-crossings record-dac-sweep record-supply record-optable record-headroom record-trip record-rrep record-curves record-fine-step
 
 record-optable: all
 	$(call record,record-optable,optable,--corner tt)
@@ -231,12 +237,55 @@ record-fine-step: all
 	           exit shift > $(FINE_TOLERANCE) }' build/records/fine-step/cg_db > build/records/fine-step/verdict; \
 	status=$$?; cat build/records/fine-step/verdict | tee -a $(RECORDS)/record-fine-step.txt; exit $$status
 
-# S11 and NF curves at typical for the documentation
+# S11, NF and compression at typical for the datasheet, on the extracted core
+# (capacitance only), with the model's compression beside the transistors'
+CURVES := build/records/curves/spec
 record-curves: all
-	signoff sim $(CONFIG) sparams noise --corner tt --out build/records/curves
-	$(PYTHON) scripts/plots.py build/records/curves/spec/sparams/tt/sparams_one_port.s2p \
-	  build/records/curves/spec/noise/tt/noise_input.dat doc/plots/lna_tt.png \
-	  --label "schematic, tt"
+	rm -rf build/records/curves
+	signoff sim -j 4 $(CONFIG) sparams noise compression model --corner tt \
+	  --out build/records/curves 2>&1 | grep -E '^(sparams|noise|compression|model) |rror'
+	$(PYTHON) scripts/plots.py $(CURVES)/sparams/tt/sparams_one_port.s2p \
+	  $(CURVES)/noise/tt/noise_input.dat doc/plots/lna_tt.png \
+	  --label "extracted lna_core, capacitance only, tt"
+	$(PYTHON) scripts/compression_plot.py $(CURVES)/compression/tt $(CURVES)/model/tt/model_tb.log \
+	  doc/plots/compression_tt.png --label "extracted lna_core, capacitance only, tt"
+
+# ------------------------------------------------------------------ model
+# Parameter files of the receive model at the five corners, from the model
+# bench's block runs on the extracted core (capacitance only). They are
+# committed, because the logic bench and the model records read them.
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+model-params: all
+	rm -rf build/model-params
+	signoff sim -j 5 $(CONFIG) model --corner $(subst $(SPACE),$(COMMA),$(CORNERS)) \
+	  --out build/model-params 2>&1 | grep -E '^model |rror'
+	mkdir -p model/params
+	for corner in $(CORNERS); do \
+	  test -s build/model-params/spec/model/$$corner/params.txt || exit 1; \
+	  cp build/model-params/spec/model/$$corner/params.txt model/params/$$corner.txt; \
+	done
+
+# ------------------------------------------------------------------ model records
+# The receive model in Icarus at the five corners, from the committed parameter
+# files; each record is replaced only when every corner's run reaches its last line.
+.PHONY: record-model-sweep record-model-calibration model-plots
+MODEL_PARAMS ?= model/params
+
+record-model-sweep: venv
+	$(PYTHON) scripts/model_records.py sweep --params $(MODEL_PARAMS) \
+	  --out build/records/model-sweep --record $(RECORDS)/record-model-sweep.txt
+	cat $(RECORDS)/record-model-sweep.txt
+
+record-model-calibration: venv
+	$(PYTHON) scripts/model_records.py calibration --params $(MODEL_PARAMS) \
+	  --out build/records/model-calibration --record $(RECORDS)/record-model-calibration.txt
+	cat $(RECORDS)/record-model-calibration.txt
+
+# from the data tables of the two records above
+model-plots: record-model-sweep record-model-calibration
+	$(PYTHON) scripts/model_plots.py --sweep build/records/model-sweep \
+	  --calibration build/records/model-calibration \
+	  --gain-plot doc/plots/model_cg_word.png --calibration-plot doc/plots/model_gmr_calibration.png
 
 # ------------------------------------------------------------------ tests
 # Fails on a missing summary, on a count that disagrees with the cases printed,
@@ -259,13 +308,52 @@ record-logic-fault:
 	rm -rf build/logic_fault && mkdir -p build/logic_fault $(RECORDS)
 	cp -r Makefile rtl tests build/logic_fault/
 	cd build/logic_fault && patch -s -p1 < tests/faults/logic_held_sum.patch
-	{ echo "Generated by make record-logic-fault: make test-logic on a copy patched with tests/faults/logic_held_sum.patch"; \
+	( echo "Generated by make record-logic-fault: make test-logic on a copy patched with tests/faults/logic_held_sum.patch"; \
 	  if $(MAKE) --no-print-directory -C build/logic_fault test-logic > build/logic_fault/run.log 2>&1; \
 	  then echo "result: test-logic passed, so the fault was not caught"; status=1; \
 	  else echo "result: test-logic failed, as it must"; status=0; fi; \
 	  grep -E '^gm_cal:|^test-logic' build/logic_fault/run.log; \
-	  grep -c '^MISS' build/logic_fault/run.log | sed 's/^/failed cases printed: /'; exit $$status; } > $(RECORDS)/record-logic-fault.txt; \
+	  grep -c '^MISS' build/logic_fault/run.log | sed 's/^/failed cases printed: /'; exit $$status ) > $(RECORDS)/record-logic-fault.txt; \
 	status=$$?; cat $(RECORDS)/record-logic-fault.txt; exit $$status
+
+# the reset test on a copy of gm_cal with sat left out of the reset, which must report unknown outputs
+record-reset-fault:
+	rm -rf build/reset_fault && mkdir -p build/reset_fault $(RECORDS)
+	cp -r rtl tests build/reset_fault/
+	cd build/reset_fault && patch -s -p1 < tests/faults/reset_dropped.patch
+	( echo "Generated by make record-reset-fault: sh tests/logic_reset.sh on a copy patched with tests/faults/reset_dropped.patch"; \
+	  if (cd build/reset_fault && sh tests/logic_reset.sh) > build/reset_fault/run.log 2>&1; then \
+	    unknown=$$(sed -n 's/^unknown_outputs = \([0-9]*\)$$/\1/p' build/reset_fault/run.log); \
+	    if [ "$${unknown:-0}" -gt 0 ]; then echo "result: logic_reset found $$unknown unknown output bits, as it must"; status=0; \
+	    else echo "result: logic_reset found no unknown output, so the fault was not caught"; status=1; fi; \
+	  else echo "result: logic_reset did not run to its summary"; status=1; fi; \
+	  grep -E '^logic_reset|^unknown_outputs' build/reset_fault/run.log; \
+	  grep -c '^UNKNOWN' build/reset_fault/run.log | sed 's/^/samples with unknown outputs: /'; exit $$status ) > $(RECORDS)/record-reset-fault.txt; \
+	status=$$?; cat $(RECORDS)/record-reset-fault.txt; exit $$status
+
+# the model bench at tt on netlists with the planted bias fault, beside the
+# committed parameters' figures; the model's conversion gain must move
+record-model-fault: all
+	rm -rf build/model_fault build/records/model-fault && mkdir -p build/model_fault/netlist $(RECORDS)
+	cp -r xschem tests build/model_fault/
+	cd build/model_fault && patch -s -p1 < tests/faults/bias_resistor_long.patch
+	cp $(NETDIR)/*.spice build/model_fault/netlist/
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath build/model_fault/xschem)' \
+	  -o $(abspath build/model_fault/netlist) -N bias_gen.spice build/model_fault/xschem/bias_gen.sch
+	grep -q 'XRB .* L=31.94 ' build/model_fault/netlist/bias_gen.spice
+	( echo "Generated by make record-model-fault: signoff sim $(CONFIG) model --corner tt -D netlist_dir=build/model_fault/netlist, with tests/faults/bias_resistor_long.patch, extracted lna_core (capacitance only)"; \
+	  signoff sim $(CONFIG) model --corner tt -D netlist_dir=build/model_fault/netlist \
+	    --out build/records/model-fault 2>&1 | grep -E '^model |rror'; \
+	  echo "committed parameters at tt (model/params/tt.txt) beside the patched run's:"; \
+	  for name in mixer_gain gmr_code_8 compression_v; do \
+	    printf '  %-16s %14s %14s\n' $$name "$$(sed -n "s/^$$name //p" model/params/tt.txt)" \
+	      "$$(sed -n "s/^$$name //p" build/records/model-fault/spec/model/tt/params.txt)"; \
+	  done ) > $(RECORDS)/record-model-fault.txt
+	cat $(RECORDS)/record-model-fault.txt
+	test -s build/records/model-fault/spec/model/tt/params.txt
+	awk '$$1 == "mixer_gain" && ($$2 - $$3 < 0.05 * $$2 && $$3 - $$2 < 0.05 * $$2) { print "record-model-fault: the mixer gain did not move"; bad = 1 } END { exit bad }' \
+	  $(RECORDS)/record-model-fault.txt
 
 test-measure: venv
 	$(PYTHON) -m pytest -q tests

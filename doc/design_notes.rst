@@ -5,7 +5,7 @@ TOLUMA design notes
 1. Design failures
 ==================
 
-Each failure met while building the first and second releases is listed with its cause and the fix taken. Figures are from the schematic at the corner named, unless a row gives them for the extracted core.
+Each failure met while building the three releases is listed with its cause and the fix taken. Figures are from the schematic at the corner named, unless a row gives them for the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +159,14 @@ Each failure met while building the first and second releases is listed with its
    * - calibration bench
      - On the extracted core with the 26-unit DAC input diode, source stepping failed in one decision of sample 6 at ss_cold and at ff_cold, ngspice fell back to a transient operating point, and the bench rightly exited with an error, so three calibration rows could not be judged (clean-clone run of .ci/run at commit 3f40632, lna_core extracted with capacitance only). The decks skipped Newton and gmin stepping, which had failed on an earlier design, and so had no second method.
      - The decisions and the offset bench solve their operating points in ngspice's own order: Newton, gmin stepping, then source stepping, and a failure of all three still fails the run. Both samples converge. In the 32 samples at ss_cold and ff_cold that were compared with the run by source stepping every code is the same and the gm.R figures move by at most 0.015 percentage points, and in 35 samples at ss_cold and ff_hot the offset moves by at most 0.032 mV. A calibration sample takes about 30 % less time.
+   * - model
+     - A first model of the LNA from fitted elements (gm, Rf with Cf, Cgs, RL with Ld, CL) gave no usable values. At 4.0 GHz M1's Cgd dominates Y12, so Rf read 212 ohm and Cf 0.17 pF against about 470 ohm and 11 pF, and at codes 4 to 15 the drain's load conductance was larger than any RL in series with Ld can give, because the bleed, the sense string and the mixer's input load the drain too (model bench at tt, extracted core).
+     - The model keeps the whole two-port between gate and drain, Y at five codes and 18 frequencies, and states R' as its resistive limit. The model's conversion gain is then within 0.17 dB of the transistors' at the five corners.
+   * - model bench
+     - With the model's input noise on, the conversion gain read from a 4 ns window moved by up to 0.5 dB between neighbouring words, half the 1 dB row (make record-model-sweep, both columns).
+     - The model bench takes the gain with the model's noise off, as ngspice's transient is noiseless on the transistors, and the sweep record gives both.
 
 2. Bench traps
 ==============
 
-The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``echo`` with ``>`` or ``>>`` writes a file, which is how the decks hand the DFT window and the power count to their post scripts. A row with ``samples`` runs every sample whenever its bench runs, in parallel unless ``-j`` is given. Devices in the kit's pfet at a width per finger off the manufacturing grid leave the body contact off the grid in Magic's generator, so drawn finger widths are kept on the grid. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it. ``reset`` restores every source that ``alter`` changed, so a control section that runs ``alterparam`` and ``reset`` sets its sources again afterwards.
+The following traps of ngspice were met in the benches and are avoided there. A ``>`` in a ``let`` of a control section redirects output to a file, so comparisons use ``gt`` and ``lt``. ``round`` is not a control-language function. ``echo`` with ``>`` or ``>>`` writes a file, which is how the decks hand the DFT window and the power count to their post scripts. A row with ``samples`` runs every sample whenever its bench runs, in parallel unless ``-j`` is given. Devices in the kit's pfet at a width per finger off the manufacturing grid leave the body contact off the grid in Magic's generator, so drawn finger widths are kept on the grid. ``wrs2p`` needs a vector ``Rbase``. A shell variable written as ``$name.ext`` takes the extension into its name. ``pi`` is not defined in a ``.param`` expression. ngspice reads a ``$NAME`` in an ``.include`` line from the environment; the sign-off tool sets ``ROOT`` for its decks but not for a command bench, so ``calibration.sh`` exports it. ``reset`` restores every source that ``alter`` changed, so a control section that runs ``alterparam`` and ``reset`` sets its sources again afterwards. In ``echo``, a variable followed by a dot or an underscore takes them into its name, so names are built as ``rep_out_plus_{$code}``, and ``re`` and ``im`` are not functions where ``real`` and ``imag`` are. A one-point ``.noise`` gives scalars that cannot be indexed. Icarus Verilog 13 has no unpacked structures or associative arrays, and a string parameter passed down through ``#()`` does not bind, so the model's complex numbers are a class and its parameter file is read by a task.
