@@ -5,7 +5,7 @@ TOLUMA design review
 1. Scope
 ========
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan and the specification added two cases on calibration (C1 and C2). Integration of the first transistor-level release added findings R11 to R15, each shown by a simulation. A review of the first release's netlists and benches, and a second review of the revised plan, added R16 to R32 (section 3). The second release's changes to the LNA bias, the trim DAC and the replica went to one more reviewer who saw only the specification and the changed plan (section 4), and a review of the second release itself added R40 (section 5). Each table gives the failing case, its severity, the fix taken, and the test or run that covers it. Runs named ``record-*`` are Makefile targets outside CI whose output is kept in ``doc/records``. Figures are from the schematic unless a row says extracted.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan and the specification added two cases on calibration (C1 and C2). Integration of the first transistor-level release added findings R11 to R15, each shown by a simulation. A review of the first release's netlists and benches, and a second review of the revised plan, added R16 to R32 (section 3). The second release's changes to the LNA bias, the trim DAC and the replica went to one more reviewer who saw only the specification and the changed plan (section 4), a review of the second release itself added R40 (section 5), and the third release's model, logic flow and records added R49 to R57 (section 6). Each table gives the failing case, its severity, the fix taken, and the test or run that covers it. Runs named ``record-*`` are Makefile targets outside CI whose output is kept in ``doc/records``. Figures are from the schematic unless a row says extracted.
 
 2. Findings
 ===========
@@ -276,3 +276,63 @@ A review of the second release's benches and CI runs found the run time below. T
      - The clean-clone run of .ci/run took 42 minutes and 323 processor-minutes on 8 cores, which is beyond CI's two hours on a machine of 2 cores. Each comparator decision ran at 20 ps steps, frontend kept 100 ps steps through calibration and the 1.19 us wait, and compression ran its six 20 ns transients at 5 ps with RF and LO running through its search.
      - Decisions at a 200 ps maximum step, the offset search over 32 mV in 8 steps at the same 0.125 mV, frontend at a 1 ns maximum step (the LO's edges still set the steps while receiving), compression at 10 ps with RF and LO idle through its search, and operating points in ngspice's own order. With 20 samples at ss_cold on the extracted core (capacitance only) as drawn before the trim reference change, 20 ps and 200 ps gave the same codes and calibration figures in every sample, and the same offset in 19 of 20 (0.03 mV apart in one, sigma 2.825 mV at both). frontend at tt gave the same figures at 1 ns and 100 ps, and cg_db of 19.393, 19.393, 19.399 and 19.384 dB at 1 ns, 100 ps, 10 ps and 5 ps on the schematic (make record-fine-step). P1dB at tt moved by 0.009 dB from 5 ps to 10 ps and by 0.18 dB at 20 ps, so 10 ps was taken. The IF tone still drifts by 0.1 to 0.2 dB within the 10 to 20 ns window at -13 dBm, so the window was not shortened.
      - The clean-clone run of .ci/run at commit 0d0a615: 21 minutes and 159 processor-minutes on 8 cores, SIGNOFF PASS for lna_core and SIGNOFF OPEN for toluma with only the third release's rows open.
+
+6. Third release
+================
+
+Building the real-number model, the calibration logic's bench, reset test and flow, and the records made with the model found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R49
+     - minor, fixed
+     - make record-logic-fault wrote its record but never printed it, because the exit inside its braces ended the shell before cat.
+     - The record's commands run in a subshell, as in record-reset-fault.
+     - make record-logic-fault.
+   * - R50
+     - minor, fixed
+     - The README gave done about 1.05 us after start, which held for 3 cycles a code step. With 6 the sequence takes 70 cycles, 1.40 us at 50 MHz.
+     - The README and the datasheet give 70 cycles.
+     - logic_bench checks that done rises exactly 70 cycles after the first edge that samples start high.
+   * - R51
+     - minor, fixed
+     - make record-curves labelled its S11 and NF plot as schematic, while it simulated the extracted core.
+     - The label names the extracted core (capacitance only), and the target adds the compression plot.
+     - make record-curves.
+   * - R52
+     - serious, fixed
+     - A model of the LNA from fitted elements could not stand. At 4.0 GHz M1's Cgd dominates Y12, so Rf read 212 ohm and Cf 0.17 pF, and the drain's conductance exceeded any RL in series with Ld (model bench at tt, extracted core).
+     - The model keeps the two-port between gate and drain at five codes and 18 frequencies, with R' as its resistive limit.
+     - model_agreement in CI; tests/test_model_params.py recovers a known stage's Y, Cin and R'.
+   * - R53
+     - moderate, fixed
+     - With the model's input noise on, the gain read from a 4 ns window moved by up to 0.5 dB between neighbouring words.
+     - The model bench takes the gain with the noise off, as the transistors' transient is noiseless.
+     - make record-model-sweep, which prints both.
+   * - R54
+     - serious, fixed
+     - With no clock in the SDC, the flow's metrics gave 1e39 for both slacks, and the flow bench passed every row.
+     - The flow writes check_setup to a report, and the bench fails on any warning in it or on a slack that is not finite.
+     - A scratch copy without the clock, and one without output delays, fail the bench.
+   * - R55
+     - minor, fixed
+     - The flow's helper scripts import yaml, which the project's venv ahead on PATH does not have.
+     - The flow script drops every venv folder from PATH.
+     - logic_flow in CI.
+   * - R56
+     - minor, fixed
+     - The stock flow reads a derate only from the platform's own derate.tcl, so a derate given elsewhere could be lost without notice.
+     - The derate is in the SDC, and the bench fails unless the final SDC carries both lines and the final report read both views.
+     - logic_flow in CI.
+   * - R57
+     - minor, none needed
+     - The swap cancels the offset only while it is small against dV. A first bench with dV of 10 mV put one search on a rail for most offsets within the budget.
+     - None. dV is 53 to 136 mV over the five corners (least at ff_cold), so 3 sigma of the 3.8 mV budget is at most 21 % of dV. At the five corners' laws none of 200 offsets drawn with the measured sigma of 1.96 mV sets sat, and every calibrated gm.R lies within 4.9 % of target.
+     - logic_bench over offsets within 3 sigma of the budget at the five corners' laws, with sat and the held word checked in each case; make record-model-calibration.

@@ -17,45 +17,36 @@ TOLUMA is a receive front-end IP for UWB ranging anchors on SKY130. It covers IE
 
 ## 1. Results
 
-The second release adds the fifth locked corner ff_hot, corners and mismatch closed on the schematic and on the extracted core, and the drawn LNA core. lna_core (lna, trim_dac and replica) is drawn by `layout/lna_core.tcl`, and `signoff run signoff/lna_core.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the mirror row and the layout fault). Every bench of `signoff/toluma.toml` simulates the extracted lna_core, and the other blocks are simulated from their schematics. Nothing else is drawn.
+The third release adds a real-number model of the receive chain, the calibration logic's bench, reset test and flow, and the datasheet, `doc/datasheet.rst`, which gives every figure with its source and the run that made it. lna_core (lna, trim_dac and replica) is drawn by `layout/lna_core.tcl`, and every bench of `signoff/toluma.toml` simulates its extracted netlist (capacitance only), with the other blocks from their schematics.
 
-The table below gives the main figures on the extracted lna_core (capacitance only), from the run of `.ci/run` on a clean clone at commit 0d0a615 (`make check`, with `signoff run signoff/toluma.toml` and 20 mismatch samples for each calibration and offset row). No calibration search ended on a rail, and the searches ended at codes 5 to 12. The offset of comparator and replica pair, referred to the replica gate, was 1.94 mV sigma at ss_cold and 1.96 mV at ff_hot over 20 samples (at most 3.8 mV). That run took 21 minutes and 159 processor-minutes on 8 cores.
+The main figures are given below as in the datasheet, from the clean-clone run of `.ci/run` at commit 5d2a74b, in which `signoff run signoff/lna_core.toml` ended with SIGNOFF PASS and `signoff run signoff/toluma.toml` with SIGNOFF PASS. The calibration rows take the worst of 20 mismatch samples at each corner. That run took 22.5 minutes and 169 processor-minutes on 8 cores.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| Conversion gain (dB) | 18.93 | 17.06 | 17.83 | 21.35 | 14.20 | at least 6 |
-| Supply power, calibration and receive (mW) | 30.5, 29.8 | 28.1, 28.0 | 17.5, 20.1 | 34.1, 33.8 | 40.2, 39.5 | at most 50 |
-| Held gm.R error in frontend (%) | 2.12 | 4.21 | 2.87 | 2.46 | 3.04 | at most 10 |
-| Calibrated gm.R error, worst of 20 samples (%) | 3.18 | 5.17 | 2.17 | 3.90 | 2.60 | at most 10 |
-| LNA bias error, worst of 20 samples (%) | 5.04 | 4.02 | 5.63 | 7.28 | 3.78 | at most 10 |
-| LNA drain while receiving (V) | 1.32 | 1.14 | 1.16 | 1.54 | 1.08 | at least 0.25 |
-| Input P1dB (dBm) | -19.95 | -19.86 | -21.66 | -22.30 | -19.17 | at least -25 |
-| Gate settling after a word step (ns) | 305 | 337 | 426 | 301 | 249 | at most 1000 |
-| Trim reference current (uA) | 54.7 | 62.0 | 37.5 | 35.3 | 83.5 | 20 to 100 |
+| Figure | Least | tt | Greatest | Limit | Source |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | 14.20 (ff_hot) | 18.93 | 21.35 (ff_cold) | at least 6 | extracted |
+| S11, 3.1 to 4.8 GHz (dB) | -15.09 (tt) | -15.09 | -11.46 (ss_hot) | at most -6 | extracted |
+| Noise figure, 3.1 to 4.8 GHz (dB) | 2.83 (ff_cold) | 3.70 | 4.86 (ss_hot) | at most 6 | extracted |
+| Input P1dB at 4.0 GHz (dBm) | -22.30 (ff_cold) | -19.95 | -19.17 (ff_hot) | at least -25 | extracted |
+| Rollett K, 0.1 to 20 GHz | 1.187 (ff_cold) | 1.319 | 1.403 (ss_hot) | above 1 | extracted |
+| Supply power, receiving (mW) | 20.1 (ss_cold) | 29.8 | 39.5 (ff_hot) | at most 50 at tt | extracted |
+| Calibrated gm·R error (%) | 2.17 (ss_cold) | 3.18 | 5.17 (ss_hot) | at most 10 | extracted |
+| Model against transistors, conversion gain (dB) | 0.007 (ff_hot) | 0.046 | 0.163 (ss_cold) | at most 1 | model and extracted |
+| Logic setup and hold slack, slow and fast views (ns) | 4.310 and 0.121 | | | at least 0 | routed gm_cal |
 
-S11, K and noise figure are given below on the schematic (`signoff sim --schematic signoff/toluma.toml sparams noise` at the five corners, at commit 0d0a615) and on the extracted lna_core (capacitance only, the `.ci/run` run above), worst over 3.1 to 4.8 GHz, or over 0.1 to 20 GHz for K.
-
-| Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| S11 (dB) | schematic | -15.78 | -12.55 | -14.64 | -12.91 | -15.77 |
-| S11 (dB) | extracted | -15.09 | -11.46 | -13.49 | -13.06 | -12.45 |
-| K, least | schematic | 1.295 | 1.352 | 1.342 | 1.156 | 1.233 |
-| K, least | extracted | 1.319 | 1.403 | 1.381 | 1.187 | 1.278 |
-| NF (dB) | schematic | 3.72 | 4.80 | 3.03 | 2.77 | 4.58 |
-| NF (dB) | extracted | 3.70 | 4.86 | 3.11 | 2.83 | 4.48 |
-
-The crossings of the specified ranges that the locked corners leave out are run once on the schematic by `make record-crossings`, and their results are kept in `doc/records`. The trim reference is least at ff_cold with res high, 22.1 uA on the schematic (`make record-crossings-startup`), because the constant-gm current falls as 1/(mu R^2). Every binding and own row is met at the crossings, where the least K is 1.052 at ss_cold with res low and the largest LNA bias error 8.53 % at ff_cold with res high over 20 samples. The stretch noise figure of 4.5 dB is exceeded at fs_hot (4.67 dB). The LNA's bias loop is probed by `make record-loop-gain` (at least 64 degrees of phase margin, schematic), its start from the zero state by `make record-zero-state`, and its settling after a word step by the own row lna_gate_settling. Open items, with their figures and reasons, are listed in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
+The crossings of the specified ranges that the five corners leave out are run once on the schematic by `make record-crossings`, and kept in `doc/records`. Every binding and own row of the benches run there is met, and the least K is 1.052 at ss_cold with res low. The stretch noise figure of 4.5 dB is exceeded at fs_hot (4.67 dB). `signoff/pending` holds no item. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 2. Use
 
-Two commands cover the project. Both build the netlists from xschem and gm_cal with Icarus, and install their Python packages (numpy, scikit-rf, pytest, matplotlib) from PyPI into `build/venv`.
+The commands below cover the project. Those that simulate build the netlists from xschem and gm_cal with Icarus, and install their Python packages (numpy, scikit-rf, pytest, matplotlib) from PyPI into `build/venv`.
 
 | Command | What it does |
 |---|---|
 | `make frontend` | The main job: the whole front-end calibrates through gm_cal in ngspice's d_cosim and then receives, at typical. It prints conversion gain, power, the codes found and the checks of the receive state. |
+| `make model-params` | The model bench at the five corners, which renews the model's parameter files in `model/params`. |
+| `make flow` | gm_cal through the stock OpenROAD flow for sky130hd, in `build/flow`. |
 | `make check` | The test command: `signoff run` on each configuration in `signoff/` (side by side, each log printed whole once both end), the gm_cal test in Icarus, the tests of the measurement scripts, and the list of open items. |
 
-The sign-off tool `signoff` is needed and is not part of the project. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The tools used are ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make records` runs the recorded checks outside CI and writes them to `doc/records`.
+The sign-off tool `signoff` is needed and is not part of the project. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The tools used are ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make records` runs the recorded checks outside CI and writes them to `doc/records`, and `make model-plots` and `make record-curves` renew the datasheet's plots. The logic flow also needs Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 ## 3. Ports
 
@@ -71,7 +62,7 @@ The top level `toluma` in `spice/toluma.spice` has the ports below. Lg and Ld ar
 | dec | out | comparator decision, 1 when the replica gm·R is above target |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-gm_cal (`rtl/gm_cal.sv`) runs from a 50 MHz clock with an active-low reset. A rising edge of start begins a calibration, which ends with done asserted about 1.05 µs later. Start must come at least 10 µs after vdd has reached 1.62 V, because the bias generator needs that time to settle (the startup bench checks it 10 µs after a ramp), and a search made on a settling bias holds a wrong word. RF reception must begin at least 1 µs after done, while the LNA gate settles through its bias resistor.
+gm_cal (`rtl/gm_cal.sv`) runs from a 50 MHz clock with an active-low reset. A rising edge of start begins a calibration, which ends with done asserted 70 clock cycles (1.40 µs) after the first edge that samples start high. Start must come at least 10 µs after vdd has reached 1.62 V, because the bias generator needs that time to settle (the startup bench checks it 10 µs after a ramp), and a search made on a settling bias holds a wrong word. RF reception must begin at least 1 µs after done, while the LNA gate settles through its bias resistor.
 
 | gm_cal port | Direction | Function |
 |---|---|---|
@@ -90,8 +81,10 @@ gm_cal (`rtl/gm_cal.sv`) runs from a 50 MHz clock with an active-low reset. A ri
 | xschem | leaf schematics and symbols: lna, trim_dac, replica, lna_core, mixer, if_buffer, lo_buffer, bias_gen, comparator |
 | spice | hand-written top level with Lg and Ld |
 | rtl | gm_cal and its single-vector wrapper for d_cosim |
-| benches | ngspice decks and the shared search include |
-| scripts | measurement of the bench outputs (DFT, noise figure, P1dB, scikit-rf) |
+| model | real-number models of the receive chain, the replica pair and the comparator, and their parameter files at the five corners |
+| flow | gm_cal through the stock OpenROAD flow: script, settings and constraints |
+| benches | ngspice decks, the shared search include, the model bench and its Icarus benches |
+| scripts | measurement of the bench outputs (DFT, noise figure, P1dB, scikit-rf), the model's parameters, records and plots |
 | signoff | sign-off configuration, the locked limits and the open items |
-| tests | gm_cal test in Icarus, tests of the measurement scripts |
-| doc | design review, operating points, design notes and records |
+| tests | gm_cal tests and bench in Icarus, the reset test, tests of the measurement and model scripts, planted faults |
+| doc | datasheet, design review, operating points, design notes, records and plots |
