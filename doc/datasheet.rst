@@ -291,7 +291,7 @@ The IF output against the available input power at 4.0 GHz at tt is shown below,
 5. Calibration
 ==============
 
-A calibration runs two 4-bit searches from the 50 MHz clock. The first compares gm·R·ΔV with kΔV directly. The second swaps the replica's gate drive and the polarity of kΔV and inverts dec, so that the offset of the pair and comparator enters the two searches with opposite signs. gm_cal holds a + b + 1 in half-LSB steps, which cancels the offset to first order while neither search ends on a rail. A search that ends at 0 or 15 with the matching decision sets sat.
+A calibration runs two 4-bit searches from the 50 MHz clock. The first compares gm·R·ΔV with kΔV directly. The second swaps the replica's gate drive and the polarity of kΔV and inverts dec, so that the offset of the pair and comparator enters the two searches with opposite signs. gm_cal holds a + b + 1 in half-LSB steps, which cancels the offset to first order while neither search ends on a rail. A search that ends at 0 or 15 with the matching decision sets sat. sat is also set for a crossing between codes 0 and 1, where the held word is still the nearest, and a crossing below code 0 holds word 0.5. The calibration must keep both searches off the rails, and no sample at the five corners sets sat.
 
 The sequence after start is given in the table below.
 

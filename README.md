@@ -33,7 +33,7 @@ The main figures are given below as in the datasheet, from the clean-clone run o
 | Model against transistors, conversion gain (dB) | 0.007 (ff_hot) | 0.046 | 0.163 (ss_cold) | at most 1 | model and extracted |
 | Logic setup and hold slack, slow and fast views (ns) | 4.310 and 0.121 | | | at least 0 | routed gm_cal |
 
-The crossings of the specified ranges that the five corners leave out are run once on the schematic by `make record-crossings`, and kept in `doc/records`. Every binding and own row of the benches run there is met, and the least K is 1.052 at ss_cold with res low. The stretch noise figure of 4.5 dB is exceeded at fs_hot (4.67 dB). `signoff/pending` holds no item. Only a run whose last line is SIGNOFF PASS is signed off.
+The crossings of the specified ranges that the five corners leave out are run once on the schematic by `make record-crossings`, and kept in `doc/records`. Every binding and own row of the benches run there is met, and the least K is 1.052 at ss_cold with res low. The stretch noise figure of 4.5 dB is exceeded at fs_hot (4.67 dB). `signoff/pending` holds no sign-off item, and one of the project's own: gm_cal's wait counter is not guarded against parameters above 16. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 2. Use
 
