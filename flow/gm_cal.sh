@@ -29,7 +29,7 @@ unset VIRTUAL_ENV
 [ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 [ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS Makefile in $FLOW_HOME"
-for tool in make yosys openroad klayout python3 timeout; do
+for tool in make yosys openroad klayout python3; do
     command -v "$tool" > /dev/null || fail "$tool not found"
 done
 python3 -c 'import yaml' 2> /dev/null || fail "python3 on PATH has no yaml module"
@@ -54,7 +54,7 @@ export TMPDIR=/tmp
 
 # flow, then its KLayout DRC
 orfs() {
-    timeout 900 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$source_dir/config.mk" \
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$source_dir/config.mk" \
         WORK_HOME="$run" NUM_CORES="$cores" "$@" >> flow.log 2>&1
 }
 first_error() {

@@ -332,6 +332,26 @@ module toluma_rx #(
                                    / (4.0 * BOLTZMANN * T0 * R_SOURCE));
     endfunction
 
+    // ------------------------------------------------------------------ band figures
+    // worst over 3.1 to 4.8 GHz on the tabulated grid
+    localparam int S11_BAND = 0, NF_BAND = 1, CHAIN_NF_BAND = 2;
+
+    function automatic real band_worst(input int figure, input real word);
+        real value;
+        real freq;
+        band_worst = -1000.0;
+        for (int f = 0; f < FREQS; f++) begin
+            freq = F_START + f * F_STEP;
+            case (figure)
+                S11_BAND: value = 20.0 * $log10(c_abs(s11(word, freq)));
+                NF_BAND:  value = noise_figure_db(word, freq);
+                default:  value = chain_noise_figure_db(word, freq);
+            endcase
+            if (value > band_worst)
+                band_worst = value;
+        end
+    endfunction
+
     // ------------------------------------------------------------------ signal path
     real word;
     real gain;

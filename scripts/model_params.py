@@ -74,7 +74,7 @@ def band_file(path, vectors):
 # LNA two-port
 # ------------------------------------------------------------------------------
 def gate_two_port(source, output):
-    """Y of the two-port between gate and LNA output, and Cin, over the band.
+    """Y of the two-port between gate and LNA output, Cin, and S11 at rf_in, over the band.
 
     source: v(rf_in), current into rf_in, v(rf_g), v(gate), v(out) with 1 V
     behind 50 ohm at rf_in. output: current into rf_in, v(gate), v(out) with
@@ -97,8 +97,7 @@ def gate_two_port(source, output):
         raise MeasureError("Cin does not read as a capacitor")
     cin = -1.0 / (2 * math.pi * F_RF * z_cin.imag)
     s11 = (vin / iin_a - 50.0) / (vin / iin_a + 50.0)
-    gain = vo_a / vin
-    return y, cin, s11, gain
+    return y, cin, s11
 
 
 # ------------------------------------------------------------------------------
@@ -211,7 +210,7 @@ def command_blocks(args):
         source = complex_columns(band_file(path(f"model_source_{code}"), 10), 5)
         output = complex_columns(band_file(path(f"model_output_{code}"), 6), 3)
         (density,) = band_file(path(f"model_noise_{code}"), 1)
-        y, cin, s11, _ = gate_two_port(source, output)
+        y, cin, s11 = gate_two_port(source, output)
         lines.append(f"cin_{code} {cin:.9g}")
         for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)):
             name = f"y{row + 1}{column + 1}"

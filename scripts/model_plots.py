@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 WORDS = [0.5 * w for w in range(32)]
-SWEEP_COLUMNS = ("word cg_db cg_quiet_db lna_gain_db match_resistance_ohm s11_max_db nf_max_db "
+SWEEP_COLUMNS = ("word cg_db cg_noisy_db lna_gain_db match_resistance_ohm s11_max_db nf_max_db "
                  "chain_nf_max_db")
 UNTRIMMED_COLUMNS = "corner word gmr target gmr_error_pct"
 DRAW_COLUMNS = "corner draw offset_mv word sat gmr gmr_error_pct"
@@ -109,7 +109,7 @@ def save(figure, path):
 def plot_gain(source, sweeps, path):
     figure, axis = plt.subplots(figsize=(5, 4))
     for corner in CORNERS:
-        axis.plot([row[0] for row in sweeps[corner]], [row[2] for row in sweeps[corner]],
+        axis.plot([row[0] for row in sweeps[corner]], [row[1] for row in sweeps[corner]],
                   marker=".", markersize=3, linewidth=1, label=corner)
     axis.axhline(CG_MIN_DB, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("Trim word (code + half/2)")

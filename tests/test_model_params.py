@@ -64,7 +64,7 @@ def excitations(freqs):
 
 def test_two_port_recovers_the_elements():
     source, output = excitations(mp.BAND)
-    y, cin, s11, gain = mp.gate_two_port(source, output)
+    y, cin, s11 = mp.gate_two_port(source, output)
     for k, freq in enumerate(mp.BAND):
         assert np.allclose(y[k], known_y(freq), rtol=1e-9, atol=1e-12)
     assert cin == pytest.approx(CIN, rel=1e-9)
@@ -76,7 +76,7 @@ def test_two_port_recovers_the_elements():
 
 def test_two_port_sees_a_doubled_transconductance():
     source, output = excitations(mp.BAND)
-    y, _, _, _ = mp.gate_two_port(source, output)
+    y, _, _ = mp.gate_two_port(source, output)
     gm = (y[:, 1, 0] - y[:, 0, 1]).real
     assert np.allclose(gm, GM, rtol=1e-9)
     assert not np.allclose(gm, 2 * GM, rtol=0.1)
