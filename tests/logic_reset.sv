@@ -94,7 +94,7 @@ module logic_reset;
             sample("calibrating");
         end
         if (done !== 1'b1)
-            $display("logic_reset: done never rose after start");
+            $fatal(1, "logic_reset: done never rose after start");
         repeat (4) begin
             @(negedge clk);
             sample("after done");
