@@ -19,7 +19,7 @@ TOLUMA is a receive front-end IP for UWB ranging anchors on SKY130. It covers IE
 
 The third release adds a real-number model of the receive chain, the calibration logic's bench, reset test and flow, and the datasheet, `doc/datasheet.rst`, which gives every figure with its source and the run that made it. lna_core (lna, trim_dac and replica) is drawn by `layout/lna_core.tcl`, and every bench of `signoff/toluma.toml` simulates its extracted netlist (capacitance only), with the other blocks from their schematics.
 
-The main figures are given below as in the datasheet, from the clean-clone run of `.ci/run` at commit 5d2a74b, in which `signoff run signoff/lna_core.toml` ended with SIGNOFF PASS and `signoff run signoff/toluma.toml` with SIGNOFF PASS. The calibration rows take the worst of 20 mismatch samples at each corner. That run took 22.5 minutes and 169 processor-minutes on 8 cores.
+The main figures are given below as in the datasheet, from the clean-clone run of `.ci/run` at commit 5d2a74b, in which `signoff run signoff/lna_core.toml` ended with SIGNOFF PASS and `signoff run signoff/toluma.toml` with SIGNOFF PASS. The calibration rows take the worst of 20 mismatch samples at each corner. That run took 22.5 minutes and 169 processor-minutes on 8 cores. Two later runs on the same benches (commits 702ad47 and 6983a87) took 187 and 216 processor-minutes (24.7 and 28.4 minutes), so the run time is listed as open in `signoff/pending`.
 
 | Figure | Least | tt | Greatest | Limit | Source |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The main figures are given below as in the datasheet, from the clean-clone run o
 | Model against transistors, conversion gain (dB) | 0.007 (ff_hot) | 0.046 | 0.163 (ss_cold) | at most 1 | model and extracted |
 | Logic setup and hold slack, slow and fast views (ns) | 4.310 and 0.121 | | | at least 0 | routed gm_cal |
 
-The crossings of the specified ranges that the five corners leave out are run once on the schematic by `make record-crossings`, and kept in `doc/records`. Every binding and own row of the benches run there is met, and the least K is 1.052 at ss_cold with res low. The stretch noise figure of 4.5 dB is exceeded at fs_hot (4.67 dB). `signoff/pending` holds no sign-off item, and one of the project's own: gm_cal's wait counter is not guarded against parameters above 16. Only a run whose last line is SIGNOFF PASS is signed off.
+The crossings of the specified ranges that the five corners leave out are run once on the schematic by `make record-crossings`, and kept in `doc/records`. Every binding and own row of the benches run there is met, and the least K is 1.052 at ss_cold with res low. The stretch noise figure of 4.5 dB is exceeded at fs_hot (4.67 dB). `signoff/pending` holds no sign-off item, and two of the project's own: the run time of CI, and gm_cal's wait counter, which is not guarded against parameters above 16. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 2. Use
 
